@@ -1,0 +1,39 @@
+# ullscf: `make` runs the filter at typical, `make check` runs the tests and sign-off
+
+PYTHON ?= python3
+CELLS := ota cmfb bias sw_n sw_boot phasegen trimdac strongarm
+NETLISTS := $(CELLS:%=build/%.spice)
+CONFIGS := $(wildcard signoff/*.toml)
+CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
+
+.PHONY: all netlists logic ladder filter test check pending clean
+
+all: filter
+
+netlists: $(NETLISTS)
+
+build/%.spice: cells/%.sch tools/netlist.sh
+	tools/netlist.sh $< $@
+
+logic: build/ullscf_cal_cosim.vvp
+
+build/ullscf_cal_cosim.vvp: rtl/ullscf_cal.sv rtl/ullscf_cal_cosim.sv
+	@mkdir -p build
+	iverilog -g2012 -o $@ $^
+
+ladder:
+	$(PYTHON) tools/ladder.py
+
+# The whole core with a 0.8 Vppd 200 kHz tone at typical
+filter: netlists logic
+	signoff sim signoff/ullscf.toml tone --corner tt
+
+test: netlists logic
+	$(PYTHON) -m pytest -q tests
+
+check: test
+	@for config in $(CONFIGS); do echo "== signoff run $$config"; signoff run $$config || exit 1; done
+	@echo "== signoff/pending"; cat signoff/pending
+
+clean:
+	rm -rf build spec

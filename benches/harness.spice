@@ -1,0 +1,27 @@
+* Bench surroundings of ullscf_core: supply, references, clock, ADC load, started from .ic
+
+vdd vdd 0 {vdd}
+vcmo_src vcmo_s 0 0.55
+rcmo vcmo_s vcmo 50
+vcmi_src vcmi_s 0 0.3
+rcmi vcmi_s vcmi 50
+iref vdd ibias 20u
+
+* CLOCK: 25 MHz, 48 % duty, 0.2 ns edges, 50 ohm; first rising edge at 10 ns
+vclk clk_s 0 pulse(0 {vdd} 10n 0.2n 0.2n 19n 40n)
+rclk clk_s clk 50
+
+* CORE
+xdut vdd 0 inp inn outp outn clk vcmo vcmi ibias t0 t1 t2 t3 t4 t5 short_in swap comp_en q ullscf_core
+
+* ADC LOAD: 0.5 pF a side, left on in both phases, which is harder than sampling in p1
+xcap outp 0 cap_cmim w=18u l=18u
+xcan outn 0 cap_cmim w=18u l=18u
+
+* STARTING POINT: summing nodes at vcmi, outputs at vcmo
+.ic v(xdut.s1p)=0.3 v(xdut.s1n)=0.3 v(xdut.xint2.sp)=0.3 v(xdut.xint2.sn)=0.3
++ v(xdut.xint3.sp)=0.3 v(xdut.xint3.sn)=0.3 v(xdut.xint4.sp)=0.3 v(xdut.xint4.sn)=0.3
++ v(xdut.xint5.sp)=0.3 v(xdut.xint5.sn)=0.3
++ v(xdut.v1p)=0.55 v(xdut.v1n)=0.55 v(xdut.v2p)=0.55 v(xdut.v2n)=0.55
++ v(xdut.v3p)=0.55 v(xdut.v3n)=0.55 v(xdut.v4p)=0.55 v(xdut.v4n)=0.55
++ v(outp)=0.55 v(outn)=0.55

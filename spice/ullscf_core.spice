@@ -1,0 +1,50 @@
+* ullscf analog core: phases, bias, five integrators, trim DAC, comparator with its input swap
+
+.include ladder_caps.spice
+.include scbranch.spice
+.include int1.spice
+.include int2.spice
+.include int3.spice
+.include int4.spice
+.include int5.spice
+
+.subckt ullscf_core vdd vss inp inn outp outn clk vcmo vcmi ibias t0 t1 t2 t3 t4 t5
++ short_in swap comp_en q
+* CLOCKS AND BIAS
+xphase vdd vss clk vcmo p1 p1e p2 p2e p1b p1eb p2b p2eb phasegen
+xbias vdd vss ibias vbp vcasp vcasn vbn vbcm bias
+
+* LADDER
+xint1 vdd vss inp inn short_in v1p v1n v2p v2n v3p v3n s1p s1n vcmo vcmi
++ p1 p1e p2 p2e p1b p1eb p2b p2eb vbp vcasp vcasn vbn vbcm int1
+xint2 vdd vss v2p v2n v1p v1n v3p v3n vcmo vcmi
++ p1 p1e p2 p2e p1b p1eb p2b p2eb vbp vcasp vcasn vbn vbcm int2
+xint3 vdd vss v3p v3n v1p v1n v2p v2n v4p v4n outp outn vcmo vcmi
++ p1 p1e p2 p2e p1b p1eb p2b p2eb vbp vcasp vcasn vbn vbcm int3
+xint4 vdd vss v4p v4n v3p v3n outp outn vcmo vcmi
++ p1 p1e p2 p2e p1b p1eb p2b p2eb vbp vcasp vcasn vbn vbcm int4
+xint5 vdd vss outp outn v3p v3n v4p v4n vcmo vcmi
++ p1 p1e p2 p2e p1b p1eb p2b p2eb vbp vcasp vcasn vbn vbcm int5
+
+* TRIM DAC
+* dp carries the switched array; on INT1's sn it acts as a positive input, so a higher
+* code raises the output.
+xdac vdd vss t0 t1 t2 t3 t4 t5 s1n s1p vcmo vcmi p1 p1e p2 p2e trimdac
+
+* COMPARATOR
+* Its inputs are exchanged while swap is high; ullscf_cal re-inverts q in that state.
+xswi swapn swap vdd vss sg13g2_inv_1
+xsw1 vdd vss swapn outp cp sw_boot
+xsw2 vdd vss swapn outn cn sw_boot
+xsw3 vdd vss swap outn cp sw_boot
+xsw4 vdd vss swap outp cn sw_boot
+xeni comp_enn comp_en vdd vss sg13g2_inv_1
+xstb strobe p1e comp_enn vdd vss sg13g2_nor2_1
+xcmp vdd vss cp cn strobe q strongarm
+
+* REFERENCE DECOUPLING
+xdco vcmo vss cap_cmim w=80u l=80u     $ about 10 pF: holds vcmo through each phase's kick
+xdci vcmi vss cap_cmim w=80u l=80u
+xwcp cp vss cparasitic c=5f
+xwcn cn vss cparasitic c=5f
+.ends ullscf_core

@@ -1,0 +1,400 @@
+#!/usr/bin/env python3
+"""Synthesise the ullscf switched-capacitor ladder from its specification.
+
+Writes spice/ladder_table.json and spice/ladder_caps.spice (both generated) and prints the
+capacitor table, the loads of each integrator in each phase, each OTA offset's gain to the
+output and the expected response.
+"""
+
+import argparse
+import json
+import math
+import sys
+import tomllib
+from pathlib import Path
+
+import numpy as np
+from scipy import optimize, signal
+
+ROOT = Path(__file__).resolve().parent.parent
+
+KEYS = {
+    "filter": ["order", "ripple_db", "stopband_db", "cutoff_hz", "clock_hz"],
+    "scaling": ["peak_gain", "input_units"],
+    "caps": ["dac_unit_um", "unit_um", "min_units", "area_ff_um2", "edge_ff_um"],
+    "loads": ["adc_ff", "comparator_ff", "cmfb_ff"],
+}
+
+NODES = ["v1", "v2", "v3", "v4", "v5"]
+
+
+class SpecError(Exception):
+    pass
+
+
+def load_spec(path):
+    try:
+        text = Path(path).read_text()
+    except OSError as err:
+        raise SpecError(f"{path}: cannot read the ladder specification ({err.strerror})")
+    try:
+        spec = tomllib.loads(text)
+    except tomllib.TOMLDecodeError as err:
+        raise SpecError(f"{path}: not valid TOML ({err})")
+    for table, names in KEYS.items():
+        if not isinstance(spec.get(table), dict):
+            raise SpecError(f"{path}: table [{table}] is missing")
+        for name in names:
+            value = spec[table].get(name)
+            if isinstance(value, bool) or not isinstance(value, (int, float)):
+                raise SpecError(f"{path}: [{table}] {name} must be a number, got {value!r}")
+            if not value > 0:
+                raise SpecError(f"{path}: [{table}] {name} must be positive, got {value!r}")
+        unknown = set(spec[table]) - set(names)
+        if unknown:
+            raise SpecError(f"{path}: [{table}] has unknown keys {sorted(unknown)}")
+    f = spec["filter"]
+    if f["order"] != 5:
+        raise SpecError(f"{path}: only a fifth-order ladder is implemented, order = {f['order']}")
+    if not f["cutoff_hz"] < f["clock_hz"] / 4:
+        raise SpecError(f"{path}: cutoff_hz must lie well below clock_hz / 4")
+    if not f["ripple_db"] < 3 or not f["stopband_db"] > 10:
+        raise SpecError(f"{path}: ripple_db must be under 3 dB and stopband_db over 10 dB")
+    return spec
+
+
+# ---- PROTOTYPE ----
+
+def prewarped_edge(spec):
+    f = spec["filter"]
+    return 2.0 * math.tan(math.pi * f["cutoff_hz"] / f["clock_hz"])
+
+
+def ladder_response(elements, s):
+    """V(out)/V(source) of the doubly terminated ladder, Rs = RL = 1."""
+    c1, l2, c2, c3, l4, c4, c5 = elements
+    abcd = np.array([[1, 1], [0, 1]], dtype=complex)[None].repeat(len(s), 0)
+
+    def chain(mat, m):
+        return np.einsum("nij,njk->nik", mat, m)
+
+    def shunt(y):
+        m = np.zeros((len(s), 2, 2), complex)
+        m[:, 0, 0] = 1
+        m[:, 1, 0] = y
+        m[:, 1, 1] = 1
+        return m
+
+    def series(z):
+        m = np.zeros((len(s), 2, 2), complex)
+        m[:, 0, 0] = 1
+        m[:, 0, 1] = z
+        m[:, 1, 1] = 1
+        return m
+
+    abcd = chain(abcd, shunt(s * c1))
+    abcd = chain(abcd, series(s * l2 / (1 + s * s * l2 * c2)))
+    abcd = chain(abcd, shunt(s * c3))
+    abcd = chain(abcd, series(s * l4 / (1 + s * s * l4 * c4)))
+    abcd = chain(abcd, shunt(s * c5 + 1.0))
+    return 1.0 / abcd[:, 0, 0]
+
+
+def prototype(spec):
+    f = spec["filter"]
+    wp = prewarped_edge(spec)
+    z, p, k = signal.ellip(5, f["ripple_db"], f["stopband_db"], wp, analog=True, output="zpk")
+    zeros = sorted({round(abs(x.imag), 12) for x in z})
+    if len(zeros) != 2:
+        raise SpecError("the elliptic prototype does not have two finite zero pairs")
+    w = wp * np.concatenate([np.logspace(-2, 0.7, 400), np.linspace(0.5, 1.2, 200)])
+    target = 0.5 * np.abs(signal.freqs_zpk(z, p, k, w)[1])
+
+    best = None
+    for za, zb in ((zeros[0], zeros[1]), (zeros[1], zeros[0])):
+        def elements(x):
+            c1, l2, c3, l4, c5 = np.exp(x)
+            return (c1, l2, 1 / (za * za * l2), c3, l4, 1 / (zb * zb * l4), c5)
+
+        def residual(x):
+            return 20 * np.log10(np.abs(ladder_response(elements(x), 1j * w)) / target)
+
+        for guess in ([1.0, 1.2, 1.7, 1.2, 1.0], [0.9, 1.0, 1.5, 1.0, 0.8],
+                      [1.2, 1.4, 2.0, 1.4, 1.2], [0.7, 0.8, 1.2, 0.8, 0.6]):
+            x0 = np.log(np.array(guess) / wp)
+            fit = optimize.least_squares(residual, x0, xtol=1e-14, ftol=1e-14, gtol=1e-14)
+            err = np.max(np.abs(fit.fun))
+            if best is None or err < best[0]:
+                best = (err, elements(fit.x))
+    if best[0] > 1e-4:
+        raise SpecError(f"no ladder fits the elliptic response (worst error {best[0]:.2g} dB)")
+    return dict(zip(["C1", "L2", "C2", "C3", "L4", "C4", "C5"], best[1]))
+
+
+# ---- INTEGRATORS ----
+
+def integrators(el):
+    """Charge equations of the LDI ladder with the bilinear correction (R = T = 1).
+
+    Each integrator k: cf * dVk = sum(sign * C * source sampled before the phase)
+    + sum(sign * C * dV(source) of its bridges), odd ones transfer in p2, even ones in p1.
+    """
+    c2 = el["C2"] + 1 / (4 * el["L2"])
+    c4 = el["C4"] + 1 / (4 * el["L4"])
+    return {
+        "v1": {"phase": 2, "cf": el["C1"] + c2 + 0.5,
+               "branches": [["vin", 1.0, 1], ["v1", 1.0, -1], ["v2", 1.0, -1]],
+               "bridges": [["v3", c2, 1]]},
+        "v2": {"phase": 1, "cf": el["L2"],
+               "branches": [["v1", 1.0, 1], ["v3", 1.0, -1]], "bridges": []},
+        "v3": {"phase": 2, "cf": el["C3"] + c2 + c4,
+               "branches": [["v2", 1.0, 1], ["v4", 1.0, -1]],
+               "bridges": [["v1", c2, 1], ["v5", c4, 1]]},
+        "v4": {"phase": 1, "cf": el["L4"],
+               "branches": [["v3", 1.0, 1], ["v5", 1.0, -1]], "bridges": []},
+        "v5": {"phase": 2, "cf": el["C5"] + c4 + 0.5,
+               "branches": [["v4", 1.0, 1], ["v5", 1.0, -1]],
+               "bridges": [["v3", c4, 1]]},
+    }
+
+
+def cycle_matrices(table, value="c"):
+    """One clock (p1 then p2) as x' = A x + b u, u being the input sampled at the end of p1."""
+    n = len(NODES)
+    index = {name: i for i, name in enumerate(NODES)}
+    a = np.eye(n)
+    b = np.zeros(n)
+    for phase in (1, 2):
+        m = np.zeros((n, n))
+        drive = np.zeros((n, n))
+        e = np.zeros(n)
+        for name, row in table.items():
+            k = index[name]
+            m[k, k] += row["cf"] if value == "c" else row["cf_q"]
+            for src, c, sign in (row["bridges"] if value == "c" else row["bridges_q"]):
+                m[k, index[src]] -= sign * c
+            if row["phase"] != phase:
+                continue
+            for src, c, sign in (row["branches"] if value == "c" else row["branches_q"]):
+                if src == "vin":
+                    if phase != 2:
+                        raise SpecError("the input is sampled in p1 and taken only in p2")
+                    e[k] += sign * c
+                else:
+                    drive[k, index[src]] += sign * c
+        step = np.eye(n) + np.linalg.solve(m, drive)
+        a = step @ a
+        b = step @ b + np.linalg.solve(m, e)
+    return a, b
+
+
+def response(table, freqs_hz, clock_hz, value="c"):
+    """Complex response of every integrator output, read at the end of p1."""
+    a, b = cycle_matrices(table, value)
+    out = []
+    for f in freqs_hz:
+        z = np.exp(2j * np.pi * f / clock_hz)
+        x = np.linalg.solve(z * np.eye(len(NODES)) - a, b * np.sqrt(z))
+        out.append(x)
+    return np.array(out)
+
+
+def scale(table, spec):
+    """Swing scaling (V1..V4 peak at peak_gain), then one impedance level per integrator."""
+    f = spec["filter"]
+    freqs = np.linspace(1e3, f["clock_hz"] / 2 * 0.999, 4000)
+    peaks = np.max(np.abs(response(table, freqs, f["clock_hz"])), axis=0)
+    alpha = {name: spec["scaling"]["peak_gain"] / peaks[i] for i, name in enumerate(NODES)}
+    alpha["v5"] = 1.0
+    alpha["vin"] = 1.0
+
+    unit = unit_cap(spec["caps"]["unit_um"], spec["caps"])
+    dac = unit_cap(spec["caps"]["dac_unit_um"], spec["caps"])
+    out = {}
+    for name, row in table.items():
+        branches = [[s, c * alpha[name] / alpha[s], g] for s, c, g in row["branches"]]
+        bridges = [[s, c * alpha[name] / alpha[s], g] for s, c, g in row["bridges"]]
+        if name == "v1":
+            beta = spec["scaling"]["input_units"] * dac / branches[0][1]
+        else:
+            smallest = min([c for _, c, _ in branches + bridges] + [row["cf"]])
+            beta = spec["caps"]["min_units"] * unit / smallest
+        out[name] = {
+            "phase": row["phase"],
+            "cf": row["cf"] * beta,
+            "branches": [[s, c * beta, g] for s, c, g in branches],
+            "bridges": [[s, c * beta, g] for s, c, g in bridges],
+        }
+    return out, alpha
+
+
+def unit_cap(side_um, caps):
+    return 1e-15 * (caps["area_ff_um2"] * side_um ** 2 + caps["edge_ff_um"] * 4 * side_um)
+
+
+def quantise(table, spec):
+    """Each capacitor in whole ladder units; INT1's input in trim DAC units."""
+    caps = spec["caps"]
+    unit = unit_cap(caps["unit_um"], caps)
+    dac = unit_cap(caps["dac_unit_um"], caps)
+    for name, row in table.items():
+        row["cf_q"] = max(1, round(row["cf"] / unit)) * unit
+        row["branches_q"] = []
+        for src, c, sign in row["branches"]:
+            if name == "v1" and src == "vin":
+                q = spec["scaling"]["input_units"] * dac
+            else:
+                q = max(1, round(c / unit)) * unit
+            row["branches_q"].append([src, q, sign])
+        row["bridges_q"] = [[s, max(1, round(c / unit)) * unit, g] for s, c, g in row["bridges"]]
+    return table
+
+
+def geometry(value, caps):
+    """w and l (um) of one cap_cmim of this value, near square."""
+    area, edge = caps["area_ff_um2"] * 1e-15, caps["edge_ff_um"] * 1e-15
+    side = math.sqrt(value / area)
+    l = max(caps["unit_um"], round(side, 2))
+    w = (value - 2 * edge * l) / (area * l + 2 * edge)
+    return round(w, 3), l
+
+
+# ---- NAMES AND LOADS ----
+
+def cap_names(table):
+    """Names of the capacitors the SPICE levels use, per side."""
+    names = {}
+    for name, row in table.items():
+        k = name[1]
+        names[f"cf{k}"] = row["cf_q"]
+        for src, c, _ in row["branches_q"]:
+            if src == "vin":
+                names["cin1"] = c
+            elif src == name:
+                names[f"cd{k}"] = c
+            else:
+                names[f"c{src[1]}{k}"] = c
+        for src, c, _ in row["bridges_q"]:
+            names[f"cb{src[1]}{k}"] = c
+    return names
+
+
+def loads(table, spec):
+    """Capacitance on each integrator output in p1 and p2, per side."""
+    ld = spec["loads"]
+    out = {}
+    for name in NODES:
+        phase_of = table[name]["phase"]
+        load = {1: ld["cmfb_ff"] * 1e-15, 2: ld["cmfb_ff"] * 1e-15}
+        for dst, row in table.items():
+            for src, c, _ in row["branches_q"]:
+                if src == name:
+                    # a branch samples its source in the phase before its own transfer
+                    sample = 1 if row["phase"] == 2 else 2
+                    load[sample] += c
+            for src, c, _ in row["bridges_q"]:
+                if src == name:
+                    load[1] += c
+                    load[2] += c
+        if name == "v5":
+            load[1] += (ld["adc_ff"] + ld["comparator_ff"]) * 1e-15
+            load[2] += ld["comparator_ff"] * 1e-15
+        out[name] = {"p1": load[1], "p2": load[2], "transfer": phase_of}
+    return out
+
+
+def offset_gains(table, spec):
+    """DC gain from each OTA's input offset to the differential output."""
+    a, _ = cycle_matrices(table, "q")
+    gains = {}
+    index = {n: i for i, n in enumerate(NODES)}
+    for name, row in table.items():
+        # An offset Vos at the summing node costs each switched capacitor C * Vos a transfer.
+        n = len(NODES)
+        m = np.zeros((n, n))
+        for other, r in table.items():
+            k = index[other]
+            m[k, k] += r["cf_q"]
+            for src, c, sign in r["bridges_q"]:
+                m[k, index[src]] -= sign * c
+        inject = np.zeros(n)
+        inject[index[name]] = -sum(c for _, c, _ in row["branches_q"])
+        step = np.linalg.solve(m, inject)
+        x = np.linalg.solve(np.eye(n) - a, step)
+        gains[name] = x[index["v5"]] + (1.0 if name == "v5" else 0.0)
+    return gains
+
+
+# ---- OUTPUT ----
+
+def write_outputs(table, alpha, spec, proto):
+    caps = spec["caps"]
+    names = cap_names(table)
+    ld = loads(table, spec)
+    data = {
+        "generated_by": "tools/ladder.py from spice/ladder.toml; do not edit",
+        "clock_hz": spec["filter"]["clock_hz"],
+        "prototype": proto,
+        "swing_scale": alpha,
+        "integrators": table,
+        "caps": names,
+        "loads": ld,
+    }
+    (ROOT / "spice" / "ladder_table.json").write_text(json.dumps(data, indent=1) + "\n")
+
+    lines = ["* Ladder capacitors, per side, in farads, with one cap_cmim's w and l in um.",
+             "* Generated by tools/ladder.py from spice/ladder.toml; do not edit."]
+    for name, value in sorted(names.items()):
+        w, l = geometry(value, caps)
+        lines.append(f".param {name}={value:.6e} {name}_w={w}u {name}_l={l}u")
+    dac = unit_cap(caps["dac_unit_um"], caps)
+    lines.append(f".param cu={dac:.6e} cu_w={caps['dac_unit_um']}u cu_l={caps['dac_unit_um']}u")
+    for name in NODES:
+        k = name[1]
+        lines.append(f".param cl_p1_{k}={ld[name]['p1']:.6e} cl_p2_{k}={ld[name]['p2']:.6e}")
+    (ROOT / "spice" / "ladder_caps.spice").write_text("\n".join(lines) + "\n")
+
+
+def report(table, spec, alpha):
+    f = spec["filter"]
+    unit = unit_cap(spec["caps"]["unit_um"], spec["caps"])
+    print(f"unit capacitor {unit * 1e15:.2f} fF; capacitors per side")
+    for name, value in sorted(cap_names(table).items()):
+        print(f"  {name:6s} {value * 1e15:8.1f} fF  {value / unit:6.1f} units")
+    print("load per side (fF) in p1 and p2")
+    for name, load in loads(table, spec).items():
+        print(f"  int{name[1]}  p1 {load['p1'] * 1e15:7.1f}  p2 {load['p2'] * 1e15:7.1f}"
+              f"  (transfers in p{load['transfer']})")
+    print("DC gain from each OTA's input offset to the output")
+    for name, gain in offset_gains(table, spec).items():
+        print(f"  int{name[1]}  {gain:+.3f}")
+    print("swing scale " + " ".join(f"{n}={alpha[n]:.3f}" for n in NODES))
+    freqs = [200e3, 1.25e6, 2.125e6, 3e6]
+    for label, value in (("exact", "c"), ("quantised", "q")):
+        h = np.abs(response(table, freqs, f["clock_hz"], value)[:, 4])
+        db = 20 * np.log10(h)
+        print(f"{label:9s} response: gain {db[0]:.2f} dB, droop {db[0] - db[1]:.2f} dB, "
+              f"rejection {db[0] - db[2]:.1f} dB at 2.125 MHz, {db[0] - db[3]:.1f} dB at 3 MHz")
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
+    parser.add_argument("spec", nargs="?", default=str(ROOT / "spice" / "ladder.toml"))
+    parser.add_argument("--check", action="store_true", help="print only; write nothing")
+    args = parser.parse_args(argv)
+    try:
+        spec = load_spec(args.spec)
+        proto = prototype(spec)
+        table, alpha = scale(integrators(proto), spec)
+        table = quantise(table, spec)
+    except SpecError as err:
+        print(f"ladder: {err}", file=sys.stderr)
+        return 2
+    report(table, spec, alpha)
+    if not args.check:
+        write_outputs(table, alpha, spec, proto)
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,131 @@
+# ullscf
+
+ullscf is a fully differential fifth-order elliptic low-pass switched-capacitor channel filter
+in IHP SG13G2, for the I or Q baseband of a direct-conversion receiver. It gives a 1.25 MHz
+cutoff from a 25 MHz clock, runs on one 1.2 V supply (1.08 to 1.32 V, -40 to 85 C) with a
+-6 dB passband, and trims its own output offset at enable with a 6-bit capacitor DAC and a
+StrongARM comparator run by a SAR search in SystemVerilog.
+
+Every integrator samples at the 0.55 V output common mode and moves both plates of its
+sampling capacitor to 0.3 V for transfer, so that a PMOS input pair works at 1.2 V. Every
+switch on a 0.55 V node is an NMOS whose gate is driven above the supply.
+
+```
+          clk 25 MHz --> phasegen --> p1 p1e p2 p2e, boosted p1b p1eb p2b p2eb --> switches
+ inp/inn -> [short mux] -> INT1 -> INT2 -> INT3 -> INT4 -> INT5 -> outp/outn -> ADC
+  (cm 0.55)     ^           ^ <------+------+------+------+  ladder feedback       |
+                |           |  bridging caps INT1-INT3, INT3-INT5: elliptic zeros   v
+          short_in       trimdac (6 b) <-- trim[5:0] <-- ullscf_cal (SV) <-- q <-- swap --> strongarm
+                                                           +--> swap, comp_en, cal_done
+ ibias 20 uA --> bias --> every OTA;   vcmo 0.55 V and vcmi 0.3 V --> switches, CMFB, trimdac
+```
+
+## Results
+
+RESULTS_TABLE
+
+Only `SIGNOFF PASS` from `signoff run` is signed off. The configuration ends SIGNOFF OPEN
+while anything stands on [signoff/pending](signoff/pending), which lists every row not met
+and every part of the specification not built yet.
+
+## Getting started
+
+The project needs, on the machine: `signoff` (the sign-off command, required), ngspice 45
+with the XSPICE code models, xschem, Icarus Verilog, GNU make, Python 3.11 with pip, and the
+IHP SG13G2 kit under `$PDK_ROOT/ihp-sg13g2`. `.ci/run` installs the Python packages of
+`requirements.txt` (NumPy, SciPy, pytest) and checks the rest.
+
+```
+make          # the filter at typical: netlists, logic, then the tone bench on the whole core
+make check    # the tests, signoff run on every configuration, and signoff/pending
+```
+
+`make` prints the tone bench's gain, THD and power; its deck, log and figures are left in
+`build/signoff/ullscf.sim.tone/`. `make check` is what CI runs (`.ci/run`).
+
+## Blocks
+
+| block | kind | file | what it is |
+|---|---|---|---|
+| ota | xschem leaf | cells/ota.sch | two-stage Miller OTA, folded PMOS input pair (L = 0.5 um), input cm 0.3 V, output cm 0.55 V |
+| cmfb | xschem leaf | cells/cmfb.sch | switched-capacitor common-mode feedback, on the boosted phases |
+| bias | xschem leaf | cells/bias.sch | mirrors the 20 uA reference to every OTA and CMFB |
+| sw_n | xschem leaf | cells/sw_n.sch | plain NMOS switch, for 0.3 V nodes and, on a boosted phase, for fixed 0.55 V nodes |
+| sw_boot | xschem leaf | cells/sw_boot.sch | constant-VGS bootstrapped NMOS switch, where the signal passes |
+| phasegen | xschem leaf | cells/phasegen.sch | non-overlapping p1, p2, early p1e, p2e and their boosted copies |
+| trimdac | xschem leaf | cells/trimdac.sch | 6-bit capacitor DAC into INT1, 1.25 mV a code at the output, code 32 = 0 |
+| strongarm | xschem leaf | cells/strongarm.sch | StrongARM latch with an output SR latch |
+| scbranch | SPICE | spice/scbranch.spice | one switched-capacitor branch, both sides |
+| int1..int5 | SPICE | spice/int1.spice .. int5.spice | one integrator each; int1 holds the input short mux and the DAC input |
+| ullscf_core | SPICE | spice/ullscf_core.spice | phasegen, bias, five integrators, trimdac, comparator with its input swap, decoupling |
+| ullscf_cal | SystemVerilog | rtl/ullscf_cal.sv | calibration sequencer: short, two SAR searches, average |
+
+### Ports of ullscf_core
+
+| port | direction | function |
+|---|---|---|
+| vdd, vss | supply | 1.2 V supply for the core and the logic |
+| inp, inn | in | differential input, common mode 0.55 V, 0.8 Vppd full scale |
+| outp, outn | out | differential output, common mode 0.55 V, held through p1 |
+| clk | in | 25 MHz, duty 50 +- 2 %; high is p1 |
+| vcmo, vcmi | in | 0.55 V and 0.3 V references, decoupled on chip |
+| ibias | in | 20 uA reference current, into the pin |
+| t0..t5 | in | trim code from ullscf_cal |
+| short_in | in | high: INT1 samples vcmo instead of the input |
+| swap | in | high: the comparator's inputs are exchanged |
+| comp_en | in | high for one cycle: the comparator is strobed when p1e falls |
+| q | out | comparator decision, 1 when its inp (outp while swap is low) is above its inn |
+
+### Ports of ullscf_cal
+
+| port | direction | function |
+|---|---|---|
+| clk | in | the filter clock; every register on its rising edge |
+| en | in | low holds the logic in reset with trim = 32; its rise starts calibration |
+| q | in | comparator decision; the logic inverts it while swap is high |
+| trim[5:0] | out | code in use (32 = no trim) |
+| short_in, swap, comp_en | out | to the core, as above |
+| cal_done | out | high once the averaged code is applied and the input released |
+
+Parameters: W0 = 150 cycles of settling after enable, W = 96 cycles before each decision.
+
+## The ladder
+
+`tools/ladder.py` fits the doubly terminated RLC prototype (5th-order elliptic, 0.2 dB ripple,
+50 dB stopband, prewarped for the bilinear transform at 25 MHz) and writes its charge equations
+as LDI integrators: INT1, 3 and 5 transfer in p2, INT2 and 4 in p1, with the bilinear
+correction carried by the terminations and the bridging capacitors C2 + 1/(4 L2) and
+C4 + 1/(4 L4) ("A 1.2-V Wide-Band SC Filter for Wireless Transceivers"; "Design of a
+Switched-Capacitor Filter for a Mobile Telephone Receiver", section III). It scales every
+internal output to the input's peak swing and quantises each capacitor to whole 14 fF
+cap_cmim units, INT1's input to 100 trim DAC units. The capacitor table it writes,
+`spice/ladder_caps.spice` and `spice/ladder_table.json`, is generated and committed; `make
+ladder` writes it again. The single input branch samples once a clock, so the response is the
+bilinear one divided by cos(pi f / fs): 0.3 dB less rejection at 2.125 MHz.
+
+## Benches
+
+| bench | file | what it runs |
+|---|---|---|
+| tone | benches/tone.sp | whole core, trim 32, 0.8 Vppd at 200 kHz, 6 us to settle and two coherent periods (250 clocks) |
+| stopband | benches/stopband.sp | whole core, 0.1 Vppd at each of 200 kHz, 1.25, 2.125 and 3 MHz, 4 us to settle and 200 clocks |
+| top | benches/top.sp | whole core and ullscf_cal (d_cosim, Icarus) from en rising, a 200 kHz tone on the inputs, to decision 3 |
+| startup | benches/startup.sp | whole core, supply, references and bias ramped over 1 us, clock running |
+| switch | benches/switch.sp | the largest sampling branch with its real phases, 0.8 V differential step |
+| stb | benches/stb.sp | Tian's loop gain of all five integrators in both phases, differential and common mode |
+| comp | benches/comp.sp | swap network and strongarm, +-2 mV at swap 0 and 1 |
+| ota | benches/ota.sp | one OTA in open loop with its CMFB, 2 pF a side |
+
+Gains come from the output sampled once a clock at the end of p1, fitted by least squares at
+the exact tone frequencies (`tools/spectrum.py`). Whole-core decks start from .ic values with
+`uic`, because the frozen core has no operating point.
+
+RUN_COST
+
+## Tests
+
+`make test` runs `tests/test_ladder.py` (the capacitor table stepped phase by phase against
+scipy.signal.ellip at 51 frequencies within 0.05 dB, a one-phase table that must fail, the
+quantised table against the specification's masks, a stale or garbled input) and
+`tests/test_spectrum.py` (four tones at N = 375 within 0.05 dB, tones in both orders, a known
+THD, a factor of 2, the droop's sign, sampling in p1, bad waveforms that must fail).

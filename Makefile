@@ -28,12 +28,18 @@ ladder:
 filter: netlists logic
 	signoff sim signoff/ullscf.toml tone --corner tt
 
-test: netlists logic
+test: netlists logic build/cal_check.vvp
 	$(PYTHON) -m pytest -q tests
+	vvp -n build/cal_check.vvp
+
+build/cal_check.vvp: rtl/ullscf_cal.sv tests/logic/cal_check.sv
+	@mkdir -p build
+	iverilog -g2012 -o $@ $^
 
 check: test
-	@for config in $(CONFIGS); do echo "== signoff run $$config"; signoff run $$config || exit 1; done
-	@echo "== signoff/pending"; cat signoff/pending
+	@status=0; for config in $(CONFIGS); do echo "== signoff run $$config"; \
+	    signoff run $$config || status=1; done; \
+	echo "== signoff/pending"; cat signoff/pending; exit $$status
 
 clean:
 	rm -rf build spec

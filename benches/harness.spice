@@ -11,6 +11,19 @@ iref vdd ibias 20u
 vclk clk_s 0 pulse(0 {vdd} 10n 0.2n 0.2n 19n 40n)
 rclk clk_s clk 50
 
+* TRIM AND LOGIC INPUTS HELD, THROUGH KIT BUFFERS: code 32, input released, no swap, no strobe
+vlo lo 0 0
+vhi hi 0 {vdd}
+xbt0 t0 lo vdd 0 sg13g2_buf_1
+xbt1 t1 lo vdd 0 sg13g2_buf_1
+xbt2 t2 lo vdd 0 sg13g2_buf_1
+xbt3 t3 lo vdd 0 sg13g2_buf_1
+xbt4 t4 lo vdd 0 sg13g2_buf_1
+xbt5 t5 hi vdd 0 sg13g2_buf_1
+xbsh short_in lo vdd 0 sg13g2_buf_1
+xbsw swap lo vdd 0 sg13g2_buf_1
+xben comp_en lo vdd 0 sg13g2_buf_1
+
 * CORE
 xdut vdd 0 inp inn outp outn clk vcmo vcmi ibias t0 t1 t2 t3 t4 t5 short_in swap comp_en q ullscf_core
 
@@ -25,3 +38,5 @@ xcan outn 0 cap_cmim w=18u l=18u
 + v(xdut.v1p)=0.55 v(xdut.v1n)=0.55 v(xdut.v2p)=0.55 v(xdut.v2n)=0.55
 + v(xdut.v3p)=0.55 v(xdut.v3n)=0.55 v(xdut.v4p)=0.55 v(xdut.v4n)=0.55
 + v(outp)=0.55 v(outn)=0.55
++ v(xdut.xint1.cmc)=0.4 v(xdut.xint2.cmc)=0.4 v(xdut.xint3.cmc)=0.4 v(xdut.xint4.cmc)=0.4
++ v(xdut.xint5.cmc)=0.4

@@ -36,6 +36,10 @@ xbsh short_in lo vdd 0 sg13g2_buf_1
 xbsw swap lo vdd 0 sg13g2_buf_1
 xben comp_en lo vdd 0 sg13g2_buf_1
 
+
+* The whole core runs at reltol 2e-4: 1e-4 doubles its time points, and 1e-3 stopped at phase
+* edges with "timestep too small" at vcmo.
+.options reltol=2e-4
 .tran 0.5n 6u uic
 .save v(xdut.v1p) v(xdut.v1n) v(xdut.v2p) v(xdut.v2n) v(xdut.v3p) v(xdut.v3n)
 + v(xdut.v4p) v(xdut.v4n) v(outp) v(outn)
@@ -49,18 +53,25 @@ let e3 = abs((v(xdut.v3p) + v(xdut.v3n)) / 2 - 0.55)
 let e4 = abs((v(xdut.v4p) + v(xdut.v4n)) / 2 - 0.55)
 let e5 = abs((v(outp) + v(outn)) / 2 - 0.55)
 let worst = e1
-let worst = (e2 > worst) * e2 + (e2 <= worst) * worst
-let worst = (e3 > worst) * e3 + (e3 <= worst) * worst
-let worst = (e4 > worst) * e4 + (e4 <= worst) * worst
-let worst = (e5 > worst) * e5 + (e5 <= worst) * worst
-* the last time the error is above 20 mV, from the end of the ramp; the whole record if never below
-let above = (worst > 0.02) * time
+let worst = (e2 gt worst) * e2 + (e2 le worst) * worst
+let worst = (e3 gt worst) * e3 + (e3 le worst) * worst
+let worst = (e4 gt worst) * e4 + (e4 le worst) * worst
+let worst = (e5 gt worst) * e5 + (e5 le worst) * worst
+* Only the settled ends of each phase count: the outputs are read in the last 2 ns before each
+* clock edge, since the transfer and switch edges kick the common mode by up to 35 mV for a
+* nanosecond, which the next stage does not sample.
+let pos = (time - 10.1e-9) / 40e-9
+let frac = pos - floor(pos)
+let late = (frac gt 0.43) * (frac lt 0.4725) + (frac gt 0.95) * (frac lt 0.9925)
+* the last such time with the error above 20 mV, from the end of the ramp; 99 if it never settles.
+* ngspice takes > in a let as a redirection, so the comparisons are written gt and le.
+let above = (worst gt 0.02) * late * time
 let last = vecmax(above)
 let settle = (last - 1e-6) * 1e6
-if last < 1e-6
+if last lt 1e-6
   let settle = 0
 end
-if last >= 5.99e-6
+if last ge 5.99e-6
   let settle = 99
 end
 echo "cm_settle_us = $&settle"

@@ -15,20 +15,11 @@ vsn4 srcn4 srcn3 sin(0 0.025 3meg 0 0 180)
 rsp srcp4 inp 200
 rsn srcn4 inn 200
 
-* TRIM AND LOGIC INPUTS HELD: code 32, input released, no swap, no strobe
-vlo lo 0 0
-vhi hi 0 {vdd}
-xbt0 t0 lo vdd 0 sg13g2_buf_1
-xbt1 t1 lo vdd 0 sg13g2_buf_1
-xbt2 t2 lo vdd 0 sg13g2_buf_1
-xbt3 t3 lo vdd 0 sg13g2_buf_1
-xbt4 t4 lo vdd 0 sg13g2_buf_1
-xbt5 t5 hi vdd 0 sg13g2_buf_1
-xbsh short_in lo vdd 0 sg13g2_buf_1
-xbsw swap lo vdd 0 sg13g2_buf_1
-xben comp_en lo vdd 0 sg13g2_buf_1
 
-.tran 0.5n 12.01u
+* The whole core runs at reltol 2e-4: 1e-4 doubles its time points, and 1e-3 stopped at phase
+* edges with "timestep too small" at vcmo.
+.options reltol=2e-4
+.tran 0.5n 12.01u uic
 .save v(outp) v(outn)
 
 .control

@@ -9,21 +9,12 @@ vsn srcn 0 sin(0.55 0.2 200k 0 0 180)
 rsp srcp inp 200
 rsn srcn inn 200
 
-* TRIM AND LOGIC INPUTS HELD: code 32, input released, no swap, no strobe
-vlo lo 0 0
-vhi hi 0 {vdd}
-xbt0 t0 lo vdd 0 sg13g2_buf_1
-xbt1 t1 lo vdd 0 sg13g2_buf_1
-xbt2 t2 lo vdd 0 sg13g2_buf_1
-xbt3 t3 lo vdd 0 sg13g2_buf_1
-xbt4 t4 lo vdd 0 sg13g2_buf_1
-xbt5 t5 hi vdd 0 sg13g2_buf_1
-xbsh short_in lo vdd 0 sg13g2_buf_1
-xbsw swap lo vdd 0 sg13g2_buf_1
-xben comp_en lo vdd 0 sg13g2_buf_1
 
-.tran 0.5n 16.01u
-.save v(outp) v(outn) i(vdd)
+* The whole core runs at reltol 2e-4: 1e-4 doubles its time points, and 1e-3 stopped at phase
+* edges with "timestep too small" at vcmo.
+.options reltol=2e-4
+.tran 0.5n 16.01u uic
+.save v(outp) v(outn) v(vdd) i(vdd)
 
 .control
 run

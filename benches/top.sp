@@ -68,16 +68,20 @@ Xbt0 t0 l_t0 vdd vss sg13g2_buf_1
 Rdone cal_done vss 1meg
 
 * INITIAL STATE (summing nodes 0.3 V, integrator outputs and references at their levels)
-* TO COMPLETE: the CMFB control nodes (xcore.xintK.cmc) at their steady state
 .ic v(xcore.s1p)=0.3 v(xcore.s1n)=0.3 v(xcore.xint2.sp)=0.3 v(xcore.xint2.sn)=0.3
 + v(xcore.xint3.sp)=0.3 v(xcore.xint3.sn)=0.3 v(xcore.xint4.sp)=0.3 v(xcore.xint4.sn)=0.3
 + v(xcore.xint5.sp)=0.3 v(xcore.xint5.sn)=0.3
 + v(xcore.v1p)=0.55 v(xcore.v1n)=0.55 v(xcore.v2p)=0.55 v(xcore.v2n)=0.55
 + v(xcore.v3p)=0.55 v(xcore.v3n)=0.55 v(xcore.v4p)=0.55 v(xcore.v4n)=0.55
 + v(outp)=0.55 v(outn)=0.55 v(vcmo)=0.55 v(vcmi)=0.3
++ v(xcore.xint1.cmc)=0.4 v(xcore.xint2.cmc)=0.4 v(xcore.xint3.cmc)=0.4 v(xcore.xint4.cmc)=0.4
++ v(xcore.xint5.cmc)=0.4
 
 .save v(outp) v(outn) v(comp_en)
-.tran 0.2n {tstop} uic
+* The whole core runs at reltol 2e-4: 1e-4 doubles its time points, and 1e-3 stopped at phase
+* edges with "timestep too small" at vcmo.
+.options reltol=2e-4
+.tran 0.5n {tstop} uic
 
 * DECISIONS 2 AND 3 (and the untrimmed output, read before decision 1)
 .meas tran v_dec1 find par('v(outp)-v(outn)') at={tread1}

@@ -22,7 +22,34 @@ switch on a 0.55 V node is an NMOS whose gate is driven above the supply.
 
 ## Results
 
-RESULTS_TABLE
+Figures from `signoff run signoff/ullscf.toml` on the schematic netlists (leaf cells from
+xschem with estimated wire loads, SPICE levels above), each row at the specification's corners:
+tt (1.2 V, 27 C), ss_cold (ss, 1.08 V, -40 C, wcs passives) and ff_hot (ff, 1.32 V, 85 C, bcs
+passives). Short benches also run each corner at -40 and 85 C; their column gives the worst.
+
+| row (figure) | limit | tt | ss_cold | ff_hot | bench, netlist |
+|---|---|---|---|---|---|
+| passband gain (tone.gain_db) | -6.5 to -5.5 dB | -6.04 | -6.03 | -6.06 | tone, schematic |
+| THD, 0.8 Vppd, 200 kHz (tone.thd_db) | <= -50 dBc | -85.4 | -84.2 | -85.7 | tone, schematic |
+| analog power (tone.power_mw) | <= 13 mW at tt | 7.56 | (3.60) | (12.28) | tone, schematic |
+| droop at 1.25 MHz (stopband.droop_db) | <= 1 dB | 0.24 | 0.23 | 0.28 | stopband, schematic |
+| rejection at 2.125 MHz (stopband.rej_2125k_db) | >= 40 dB | 58.8 | 58.2 | 58.9 | stopband, schematic |
+| rejection at 3 MHz (stopband.rej_3m_db) | >= 40 dB | 62.8 | 62.5 | 63.0 | stopband, schematic |
+| output step after decision 2 (top.step2_mv) | 7.5 to 12.5 mV | TOP_TT | TOP_SS | TOP_FF | top, schematic + ullscf_cal in Icarus |
+| common-mode start-up (startup.cm_settle_us) | <= 5 us | START_TT | START_SS | START_FF | startup, schematic |
+| switch settling (switch.settle_pct) | <= 0.1 % | 0.0068 | 0.0064 | 0.0070 | switch, schematic |
+| switch oxide (switch.vgs_peak_v, project row) | <= 1.55 V | 1.37 | 1.27 | 1.47 | switch, schematic |
+| differential phase margin (stb.pm_diff_deg) | >= 55 deg | 76.0 | 75.4 | 73.7 | stb, schematic |
+| common-mode phase margin (stb.pm_cm_deg) | >= 45 deg | 57.2 | 58.3 | 53.8 | stb, schematic |
+| comparator polarity (comp.comp_polarity_errors, project row) | 0 cases | 0 | 0 | 0 | comp, schematic |
+| offset after calibration, cycles, model agreement | see signoff/pending | - | - | - | model, not built yet |
+
+Power at ss_cold and ff_hot is printed by the same bench; its row holds at tt only. The OTA on
+its own (benches/ota.sp, run outside signoff with the same netlists, 2 pF a side, tt): 65.2 dB
+DC gain, 234 MHz GBW, 61.8 deg phase margin at unity feedback, 1.25 mA with its share of the
+bias; at ff and -40 C its open-loop phase margin is 54.6 deg, under the 55 deg budget, while the
+integrators' own loops in stb keep at least 73.7 deg. The comparator resolves a 2 mV input in
+0.65 ns at tt and 1.0 ns at ss_cold (comp bench).
 
 Only `SIGNOFF PASS` from `signoff run` is signed off. The configuration ends SIGNOFF OPEN
 while anything stands on [signoff/pending](signoff/pending), which lists every row not met
@@ -120,7 +147,14 @@ Gains come from the output sampled once a clock at the end of p1, fitted by leas
 the exact tone frequencies (`tools/spectrum.py`). Whole-core decks start from .ic values with
 `uic`, because the frozen core has no operating point.
 
-RUN_COST
+### Run cost
+
+Each whole-core run is one ngspice thread. In `signoff run` with eight runs sharing the
+machine's eight cores, tone (16 us) took 30 to 34 minutes a corner, stopband (12 us) 22 to
+25 minutes and top (17.9 us, with Icarus) TOP_MIN minutes. That is over the 15 minutes a
+whole-core run that we aimed at, and the whole of CI takes about CI_MIN minutes on eight
+cores against the 40 we aimed at (signoff/pending lists both). The core has 514 MOS; the
+decks run gear at reltol 2e-4 with a 0.5 ns step ceiling (docs/notes/core-run-cost.md).
 
 ## Tests
 

@@ -35,8 +35,8 @@ passives). Short benches also run each corner at -40 and 85 C; their column give
 | droop at 1.25 MHz (stopband.droop_db) | <= 1 dB | 0.24 | 0.23 | 0.28 | stopband, schematic |
 | rejection at 2.125 MHz (stopband.rej_2125k_db) | >= 40 dB | 58.8 | 58.2 | 58.9 | stopband, schematic |
 | rejection at 3 MHz (stopband.rej_3m_db) | >= 40 dB | 62.8 | 62.5 | 63.0 | stopband, schematic |
-| output step after decision 2 (top.step2_mv) | 7.5 to 12.5 mV | TOP_TT | TOP_SS | TOP_FF | top, schematic + ullscf_cal in Icarus |
-| common-mode start-up (startup.cm_settle_us) | <= 5 us | START_TT | START_SS | START_FF | startup, schematic |
+| output step after decision 2 (top.step2_mv) | 7.5 to 12.5 mV | 9.46 | 8.83 | - | top, schematic + ullscf_cal in Icarus |
+| common-mode start-up (startup.cm_settle_us) | <= 5 us | 0.09 | 0.07 | 0.09 | startup, schematic |
 | switch settling (switch.settle_pct) | <= 0.1 % | 0.0068 | 0.0064 | 0.0070 | switch, schematic |
 | switch oxide (switch.vgs_peak_v, project row) | <= 1.55 V | 1.37 | 1.27 | 1.47 | switch, schematic |
 | differential phase margin (stb.pm_diff_deg) | >= 55 deg | 76.0 | 75.4 | 73.7 | stb, schematic |
@@ -44,7 +44,8 @@ passives). Short benches also run each corner at -40 and 85 C; their column give
 | comparator polarity (comp.comp_polarity_errors, project row) | 0 cases | 0 | 0 | 0 | comp, schematic |
 | offset after calibration, cycles, model agreement | see signoff/pending | - | - | - | model, not built yet |
 
-Power at ss_cold and ff_hot is printed by the same bench; its row holds at tt only. The OTA on
+The top bench at ff_hot had not finished when this table was written (its run takes about an
+hour); its row is held by every `signoff run`. Power at ss_cold and ff_hot is printed by the same bench; its row holds at tt only. The OTA on
 its own (benches/ota.sp, run outside signoff with the same netlists, 2 pF a side, tt): 65.2 dB
 DC gain, 234 MHz GBW, 61.8 deg phase margin at unity feedback, 1.25 mA with its share of the
 bias; at ff and -40 C its open-loop phase margin is 54.6 deg, under the 55 deg budget, while the
@@ -67,8 +68,8 @@ make          # the filter at typical: netlists, logic, then the tone bench on t
 make check    # the tests, signoff run on every configuration, and signoff/pending
 ```
 
-`make` prints the tone bench's gain, THD and power; its deck, log and figures are left in
-`build/signoff/ullscf.sim.tone/`. `make check` is what CI runs (`.ci/run`).
+`make` prints the tone bench's gain, THD and power after 20 to 35 minutes on one thread; its
+deck, log and figures are left in `build/signoff/ullscf.sim.tone/`. `make check` is what CI runs (`.ci/run`).
 
 ## Blocks
 
@@ -122,8 +123,10 @@ Parameters: W0 = 150 cycles of settling after enable, W = 96 cycles before each 
 50 dB stopband, prewarped for the bilinear transform at 25 MHz) and writes its charge equations
 as LDI integrators: INT1, 3 and 5 transfer in p2, INT2 and 4 in p1, with the bilinear
 correction carried by the terminations and the bridging capacitors C2 + 1/(4 L2) and
-C4 + 1/(4 L4) ("A 1.2-V Wide-Band SC Filter for Wireless Transceivers"; "Design of a
-Switched-Capacitor Filter for a Mobile Telephone Receiver", section III). It scales every
+C4 + 1/(4 L4) (the bilinear-LDI ladder of Lee and Chang, "Switched-capacitor filters using
+the LDI and bilinear transforms", as used in "Design of a Switched-Capacitor Filter for a
+Mobile Telephone Receiver", section III). The integrators' low-voltage sampling follows "A
+1.2-V Wide-Band SC Filter for Wireless Communication Transceivers". It scales every
 internal output to the input's peak swing and quantises each capacitor to whole 14 fF
 cap_cmim units, INT1's input to 100 trim DAC units. The capacitor table it writes,
 `spice/ladder_caps.spice` and `spice/ladder_table.json`, is generated and committed; `make
@@ -151,9 +154,9 @@ the exact tone frequencies (`tools/spectrum.py`). Whole-core decks start from .i
 
 Each whole-core run is one ngspice thread. In `signoff run` with eight runs sharing the
 machine's eight cores, tone (16 us) took 30 to 34 minutes a corner, stopband (12 us) 22 to
-25 minutes and top (17.9 us, with Icarus) TOP_MIN minutes. That is over the 15 minutes a
-whole-core run that we aimed at, and the whole of CI takes about CI_MIN minutes on eight
-cores against the 40 we aimed at (signoff/pending lists both). The core has 514 MOS; the
+25 minutes and top (17.9 us, with Icarus) about 63 minutes. That is over the 15 minutes a
+whole-core run that we aimed at, and the whole of CI takes over an hour on eight cores
+against the 40 minutes we aimed at (signoff/pending lists both). The core has 514 MOS; the
 decks run gear at reltol 2e-4 with a 0.5 ns step ceiling (docs/notes/core-run-cost.md).
 
 ## Tests

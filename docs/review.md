@@ -11,8 +11,8 @@ stand on signoff/pending.
 | R2 | Same-phase integrators put two delays in each ladder loop, and the ladder oscillates | high | INT1, 3, 5 transfer in p2 and INT2, 4 in p1; exact bilinear terminations and bridging capacitors C2 + 1/(4 L2), C4 + 1/(4 L4) | tests/test_ladder.py (charge equations stepped phase by phase against scipy.signal.ellip within 0.05 dB at 51 frequencies; one-phase table must fail); tone and stopband benches |
 | R3 | The stability bench frozen in one phase has no valid operating point and skips the hold phase | high | bench-only DC paths on summing nodes and CMFB control nodes; operating point checked; Tian's method in both phases of all five integrators | stb bench (pm_diff_deg, pm_cm_deg) |
 | R4 | A plain DFT of a non-coherent stopband record reads leakage | high | least-squares fit of DC and each tone at its exact frequency; decks start from .ic values | tests/test_spectrum.py (four tones at N = 375 within 0.05 dB, both orders, THD, factor 2, sign, sampling phase, bad input) |
-| R5 | The CI time budget was off by 2 to 7 times | medium | time step set by the phase edges, records of 16, 12, 17.6 and 6 us, whole-core runs at three corners | run times of the whole-core benches, in the README |
+| R5 | The CI time budget was off by 2 to 7 times | medium | time step set by the phase edges (0.5 ns ceiling), records of 16, 12, 17.9 and 6 us, whole-core runs at three corners, the core cut from 1022 to 514 MOS | run times of the whole-core benches in the README: 22 to 34 min, 63 min for top, so the budget is still missed and stands on signoff/pending (run_cost) |
 | R6 | A planted DAC fault would not move the model's figure | medium | plant vcmo and vcmi crossed on the DAC; the model bench extracts six signed bit weights | not built yet (the model), on signoff/pending |
 | R7 | A 45 % duty clock leaves too little phase time | medium | clock port 50 +- 2 %; benches run a 48 % duty clock; each phase >= 16 ns at ss_cold | benches/harness.spice clock; phasegen phase widths in the README |
-| R8 | Headroom of the input pair, DAC common-mode charge, DAC unit size, strobe time | low | input pair L >= 0.5 um and input cm 0.25 to 0.35 V; one-sided DAC against a fixed 32-unit reference, 4 fF unit; strobe when p1e falls | ota bench figures in the README; function rows (top bench) |
+| R8 | Headroom of the input pair, DAC common-mode charge, DAC unit size, strobe time | low | input pair L >= 0.5 um and input cm 0.25 to 0.35 V; one-sided DAC against a fixed 32-unit reference, 4.1 fF unit, bits switched on the top plates; strobe when p1e falls | ota bench figures in the README (input cm 0.25 and 0.35 V were run outside signoff only); function rows (top bench) |
 | C1 | The comparator's swapped state never runs on transistors, and no block is named to re-invert its decision, so search B may run to a rail | high | q = 1 when the strongarm's inp is above its inn; ullscf_core exchanges the inputs with four sw_boot switches while swap is high; ullscf_cal inverts q while swap is high, and nothing else does | comp bench (comparator_polarity, project row: +-2 mV at swap 0 and 1 through the transistor swap network); the model bench must take both measured signs and offsets from this network (not built yet, on signoff/pending) |

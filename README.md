@@ -35,7 +35,7 @@ passives). Short benches also run each corner at -40 and 85 C; their column give
 | droop at 1.25 MHz (stopband.droop_db) | <= 1 dB | 0.24 | 0.23 | 0.28 | stopband, schematic |
 | rejection at 2.125 MHz (stopband.rej_2125k_db) | >= 40 dB | 58.8 | 58.2 | 58.9 | stopband, schematic |
 | rejection at 3 MHz (stopband.rej_3m_db) | >= 40 dB | 62.8 | 62.5 | 63.0 | stopband, schematic |
-| output step after decision 2 (top.step2_mv) | 7.5 to 12.5 mV | 9.46 | 8.83 | - | top, schematic + ullscf_cal in Icarus |
+| output step after decision 2 (top.step2_mv) | 7.5 to 12.5 mV | 9.46 | 8.83 | 9.37 | top, schematic + ullscf_cal in Icarus |
 | common-mode start-up (startup.cm_settle_us) | <= 5 us | 0.09 | 0.07 | 0.09 | startup, schematic |
 | switch settling (switch.settle_pct) | <= 0.1 % | 0.0068 | 0.0064 | 0.0070 | switch, schematic |
 | switch oxide (switch.vgs_peak_v, project row) | <= 1.55 V | 1.37 | 1.27 | 1.47 | switch, schematic |
@@ -44,8 +44,7 @@ passives). Short benches also run each corner at -40 and 85 C; their column give
 | comparator polarity (comp.comp_polarity_errors, project row) | 0 cases | 0 | 0 | 0 | comp, schematic |
 | offset after calibration, cycles, model agreement | see signoff/pending | - | - | - | model, not built yet |
 
-The top bench at ff_hot had not finished when this table was written (its run takes about an
-hour); its row is held by every `signoff run`. Power at ss_cold and ff_hot is printed by the same bench; its row holds at tt only. The OTA on
+Power at ss_cold and ff_hot is printed by the same bench; its row holds at tt only. The OTA on
 its own (benches/ota.sp, run outside signoff with the same netlists, 2 pF a side, tt): 65.2 dB
 DC gain, 234 MHz GBW, 61.8 deg phase margin at unity feedback, 1.25 mA with its share of the
 bias; at ff and -40 C its open-loop phase margin is 54.6 deg, under the 55 deg budget, while the

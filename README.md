@@ -156,7 +156,7 @@ machine's eight cores, tone (16 us) took 30 to 34 minutes a corner, stopband (12
 25 minutes and top (17.9 us, with Icarus) about 63 minutes. That is over the 15 minutes a
 whole-core run that we aimed at, and the whole of CI takes over an hour on eight cores
 against the 40 minutes we aimed at (signoff/pending lists both). The core has 514 MOS; the
-decks run gear at reltol 2e-4 with a 0.5 ns step ceiling (docs/notes/core-run-cost.md).
+decks run gear at reltol 2e-4 with a 0.5 ns step ceiling (doc/notes/core-run-cost.md).
 
 ## Tests
 

@@ -238,7 +238,7 @@ C {sg13g2_pr/sg13_lv_pmos.sym} 1200 1800 0 0 {name=Mpassp1 l=0.13u w=6u ng=3 m=1
 C {lab_pin.sym} 1220 1770 0 0 {name=l143 sig_type=std_logic lab=p1b}
 C {lab_pin.sym} 1180 1800 0 0 {name=l144 sig_type=std_logic lab=vcmo}
 C {lab_pin.sym} 1220 1830 0 0 {name=l145 sig_type=std_logic lab=xp1}
-C {lab_pin.sym} 1220 1800 0 0 {name=l146 sig_type=std_logic lab=xp1}
+C {lab_pin.sym} 1220 1800 0 0 {name=l146 sig_type=std_logic lab=nwp1}
 T {Mpassp1: 6u, gate at vcmo: passes the boosted top to p1b, off while the top sits at vcmo} 1160 1860 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1700 1800 0 0 {name=Mdnp1 l=0.13u w=4u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1720 1770 0 0 {name=l147 sig_type=std_logic lab=p1b}
@@ -264,7 +264,7 @@ C {sg13g2_pr/sg13_lv_pmos.sym} 700 2100 0 0 {name=Mpassp1e l=0.13u w=6u ng=3 m=1
 C {lab_pin.sym} 720 2070 0 0 {name=l159 sig_type=std_logic lab=p1eb}
 C {lab_pin.sym} 680 2100 0 0 {name=l160 sig_type=std_logic lab=vcmo}
 C {lab_pin.sym} 720 2130 0 0 {name=l161 sig_type=std_logic lab=xp1e}
-C {lab_pin.sym} 720 2100 0 0 {name=l162 sig_type=std_logic lab=xp1e}
+C {lab_pin.sym} 720 2100 0 0 {name=l162 sig_type=std_logic lab=nwp1e}
 T {Mpassp1e: 6u, gate at vcmo: passes the boosted top to p1eb, off while the top sits at vcmo} 660 2160 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1200 2100 0 0 {name=Mdnp1e l=0.13u w=4u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1220 2070 0 0 {name=l163 sig_type=std_logic lab=p1eb}
@@ -290,7 +290,7 @@ C {sg13g2_pr/sg13_lv_pmos.sym} 200 2400 0 0 {name=Mpassp2 l=0.13u w=6u ng=3 m=1 
 C {lab_pin.sym} 220 2370 0 0 {name=l175 sig_type=std_logic lab=p2b}
 C {lab_pin.sym} 180 2400 0 0 {name=l176 sig_type=std_logic lab=vcmo}
 C {lab_pin.sym} 220 2430 0 0 {name=l177 sig_type=std_logic lab=xp2}
-C {lab_pin.sym} 220 2400 0 0 {name=l178 sig_type=std_logic lab=xp2}
+C {lab_pin.sym} 220 2400 0 0 {name=l178 sig_type=std_logic lab=nwp2}
 T {Mpassp2: 6u, gate at vcmo: passes the boosted top to p2b, off while the top sits at vcmo} 160 2460 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 700 2400 0 0 {name=Mdnp2 l=0.13u w=4u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 720 2370 0 0 {name=l179 sig_type=std_logic lab=p2b}
@@ -316,7 +316,7 @@ C {sg13g2_pr/sg13_lv_pmos.sym} 2700 2400 0 0 {name=Mpassp2e l=0.13u w=6u ng=3 m=
 C {lab_pin.sym} 2720 2370 0 0 {name=l191 sig_type=std_logic lab=p2eb}
 C {lab_pin.sym} 2680 2400 0 0 {name=l192 sig_type=std_logic lab=vcmo}
 C {lab_pin.sym} 2720 2430 0 0 {name=l193 sig_type=std_logic lab=xp2e}
-C {lab_pin.sym} 2720 2400 0 0 {name=l194 sig_type=std_logic lab=xp2e}
+C {lab_pin.sym} 2720 2400 0 0 {name=l194 sig_type=std_logic lab=nwp2e}
 T {Mpassp2e: 6u, gate at vcmo: passes the boosted top to p2eb, off while the top sits at vcmo} 2660 2460 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 200 2700 0 0 {name=Mdnp2e l=0.13u w=4u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 220 2670 0 0 {name=l195 sig_type=std_logic lab=p2eb}
@@ -328,3 +328,51 @@ C {sg13g2_pr/cap_cpara.sym} 700 2700 0 0 {name=Cwp2eb model=cparasitic C=30f spi
 C {lab_pin.sym} 700 2670 0 0 {name=l199 sig_type=std_logic lab=p2eb}
 C {lab_pin.sym} 700 2730 0 0 {name=l200 sig_type=std_logic lab=vss}
 T {Cwp2eb: wire of p2eb across the filter} 660 2760 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 200 3000 0 0 {name=Mwap1 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 220 2970 0 0 {name=lw1 sig_type=std_logic lab=xp1}
+C {lab_pin.sym} 180 3000 0 0 {name=lw2 sig_type=std_logic lab=p1b}
+C {lab_pin.sym} 220 3030 0 0 {name=lw3 sig_type=std_logic lab=nwp1}
+C {lab_pin.sym} 220 3000 0 0 {name=lw4 sig_type=std_logic lab=nwp1}
+T {Mwap1: 1u, ties the well of Mpassp1 to xp1 while xp1 is the higher node} 160 3060 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 700 3300 0 0 {name=Mwbp1 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 720 3270 0 0 {name=lw5 sig_type=std_logic lab=p1b}
+C {lab_pin.sym} 680 3300 0 0 {name=lw6 sig_type=std_logic lab=xp1}
+C {lab_pin.sym} 720 3330 0 0 {name=lw7 sig_type=std_logic lab=nwp1}
+C {lab_pin.sym} 720 3300 0 0 {name=lw8 sig_type=std_logic lab=nwp1}
+T {Mwbp1: 1u, ties the well to p1b when the capacitor top falls first at the end of the phase; with the well on the top alone, p1b forward-biased the drain junction by up to 0.66 V at ss_cold} 660 3360 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1200 3000 0 0 {name=Mwap1e l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1220 2970 0 0 {name=lw9 sig_type=std_logic lab=xp1e}
+C {lab_pin.sym} 1180 3000 0 0 {name=lw10 sig_type=std_logic lab=p1eb}
+C {lab_pin.sym} 1220 3030 0 0 {name=lw11 sig_type=std_logic lab=nwp1e}
+C {lab_pin.sym} 1220 3000 0 0 {name=lw12 sig_type=std_logic lab=nwp1e}
+T {Mwap1e: 1u, ties the well of Mpassp1e to xp1e while xp1e is the higher node} 1160 3060 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1700 3300 0 0 {name=Mwbp1e l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1720 3270 0 0 {name=lw13 sig_type=std_logic lab=p1eb}
+C {lab_pin.sym} 1680 3300 0 0 {name=lw14 sig_type=std_logic lab=xp1e}
+C {lab_pin.sym} 1720 3330 0 0 {name=lw15 sig_type=std_logic lab=nwp1e}
+C {lab_pin.sym} 1720 3300 0 0 {name=lw16 sig_type=std_logic lab=nwp1e}
+T {Mwbp1e: 1u, ties the well to p1eb when the capacitor top falls first at the end of the phase; with the well on the top alone, p1eb forward-biased the drain junction by up to 0.66 V at ss_cold} 1660 3360 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2200 3000 0 0 {name=Mwap2 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 2220 2970 0 0 {name=lw17 sig_type=std_logic lab=xp2}
+C {lab_pin.sym} 2180 3000 0 0 {name=lw18 sig_type=std_logic lab=p2b}
+C {lab_pin.sym} 2220 3030 0 0 {name=lw19 sig_type=std_logic lab=nwp2}
+C {lab_pin.sym} 2220 3000 0 0 {name=lw20 sig_type=std_logic lab=nwp2}
+T {Mwap2: 1u, ties the well of Mpassp2 to xp2 while xp2 is the higher node} 2160 3060 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2700 3300 0 0 {name=Mwbp2 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 2720 3270 0 0 {name=lw21 sig_type=std_logic lab=p2b}
+C {lab_pin.sym} 2680 3300 0 0 {name=lw22 sig_type=std_logic lab=xp2}
+C {lab_pin.sym} 2720 3330 0 0 {name=lw23 sig_type=std_logic lab=nwp2}
+C {lab_pin.sym} 2720 3300 0 0 {name=lw24 sig_type=std_logic lab=nwp2}
+T {Mwbp2: 1u, ties the well to p2b when the capacitor top falls first at the end of the phase; with the well on the top alone, p2b forward-biased the drain junction by up to 0.66 V at ss_cold} 2660 3360 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 3200 3000 0 0 {name=Mwap2e l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 3220 2970 0 0 {name=lw25 sig_type=std_logic lab=xp2e}
+C {lab_pin.sym} 3180 3000 0 0 {name=lw26 sig_type=std_logic lab=p2eb}
+C {lab_pin.sym} 3220 3030 0 0 {name=lw27 sig_type=std_logic lab=nwp2e}
+C {lab_pin.sym} 3220 3000 0 0 {name=lw28 sig_type=std_logic lab=nwp2e}
+T {Mwap2e: 1u, ties the well of Mpassp2e to xp2e while xp2e is the higher node} 3160 3060 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 3700 3300 0 0 {name=Mwbp2e l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 3720 3270 0 0 {name=lw29 sig_type=std_logic lab=p2eb}
+C {lab_pin.sym} 3680 3300 0 0 {name=lw30 sig_type=std_logic lab=xp2e}
+C {lab_pin.sym} 3720 3330 0 0 {name=lw31 sig_type=std_logic lab=nwp2e}
+C {lab_pin.sym} 3720 3300 0 0 {name=lw32 sig_type=std_logic lab=nwp2e}
+T {Mwbp2e: 1u, ties the well to p2eb when the capacitor top falls first at the end of the phase; with the well on the top alone, p2eb forward-biased the drain junction by up to 0.66 V at ss_cold} 3660 3360 0 0 0.2 0.2 {}

@@ -6,7 +6,7 @@ NETLISTS := $(CELLS:%=build/%.spice)
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all netlists logic ladder filter test check pending clean
+.PHONY: all netlists logic ladder filter test check pending crossings clean
 
 all: filter
 
@@ -40,6 +40,10 @@ check: test
 	@status=0; for config in $(CONFIGS); do echo "== signoff run $$config"; \
 	    signoff run $$config || status=1; done; \
 	echo "== signoff/pending"; cat signoff/pending; exit $$status
+
+# Short benches at the corner crossings, outside CI; the record is doc/crossings.md
+crossings: netlists logic
+	tools/crossings.sh doc/crossings.md
 
 clean:
 	rm -rf build spec

@@ -27,9 +27,9 @@ xben comp_en lo vdd 0 sg13g2_buf_1
 * CORE
 xdut vdd 0 inp inn outp outn clk vcmo vcmi ibias t0 t1 t2 t3 t4 t5 short_in swap comp_en q ullscf_core
 
-* ADC LOAD: 0.5 pF a side, left on in both phases, which is harder than sampling in p1
-xcap outp 0 cap_cmim w=18u l=18u
-xcan outn 0 cap_cmim w=18u l=18u
+* ADC LOAD: 0.5 pF a side, sampled while clk is high
+.include adc_load.spice
+xadc vdd 0 clk outp outn vcmo adc_load
 
 * STARTING POINT: summing nodes at vcmi, outputs at vcmo
 .ic v(xdut.s1p)=0.3 v(xdut.s1n)=0.3 v(xdut.xint2.sp)=0.3 v(xdut.xint2.sn)=0.3

@@ -17,8 +17,8 @@ rclk clk_r clk 50
 
 * CORE AND ADC LOAD
 xdut vdd 0 inp inn outp outn clk vcmo vcmi ibias t0 t1 t2 t3 t4 t5 short_in swap comp_en q ullscf_core
-xcap outp 0 cap_cmim w=18u l=18u
-xcan outn 0 cap_cmim w=18u l=18u
+.include adc_load.spice
+xadc vdd 0 clk outp outn vcmo adc_load
 
 * INPUTS AT COMMON MODE, 200 ohm a side
 rsp vcmo inp 200
@@ -37,10 +37,8 @@ xbsw swap lo vdd 0 sg13g2_buf_1
 xben comp_en lo vdd 0 sg13g2_buf_1
 
 
-* The whole core runs at reltol 2e-4: 1e-4 doubles its time points, and 1e-3 stopped at phase
-* edges with "timestep too small" at vcmo.
-.options reltol=2e-4
-.tran 0.5n 6u uic
+.include core_options.spice
+.tran 2n 6u 0 2n uic
 .save v(xdut.v1p) v(xdut.v1n) v(xdut.v2p) v(xdut.v2n) v(xdut.v3p) v(xdut.v3n)
 + v(xdut.v4p) v(xdut.v4n) v(outp) v(outn)
 

@@ -10,10 +10,8 @@ rsp srcp inp 200
 rsn srcn inn 200
 
 
-* The whole core runs at reltol 2e-4: 1e-4 doubles its time points, and 1e-3 stopped at phase
-* edges with "timestep too small" at vcmo.
-.options reltol=2e-4
-.tran 0.5n 16.01u uic
+.include core_options.spice
+.tran 2n 16.01u 0 2n uic
 .save v(outp) v(outn) v(vdd) i(vdd)
 
 .control

@@ -36,9 +36,9 @@ Vinn srcn 0 SIN(0.55 -0.2 200k)
 Rinp srcp inp 200
 Rinn srcn inn 200
 
-* ADC LOAD (about 0.5 pF per side of cap_cmim, left on in both phases rather than sampled in p1)
-Xadcp outp vss cap_cmim w=18u l=18u
-Xadcn outn vss cap_cmim w=18u l=18u
+* ADC LOAD: 0.5 pF a side, sampled while clk is high
+.include benches/adc_load.spice
+Xadc vdd vss clk outp outn vcmo adc_load
 
 * CORE
 Xcore vdd vss inp inn outp outn clk vcmo vcmi ibias t0 t1 t2 t3 t4 t5 short_in swap comp_en q ullscf_core
@@ -77,17 +77,28 @@ Rdone cal_done vss 1meg
 + v(xcore.xint1.cmc)=0.4 v(xcore.xint2.cmc)=0.4 v(xcore.xint3.cmc)=0.4 v(xcore.xint4.cmc)=0.4
 + v(xcore.xint5.cmc)=0.4
 
-.save v(outp) v(outn) v(comp_en)
-* The whole core runs at reltol 2e-4: 1e-4 doubles its time points, and 1e-3 stopped at phase
-* edges with "timestep too small" at vcmo.
-.options reltol=2e-4
-.tran 0.5n {tstop} uic
+.save v(outp) v(outn) v(comp_en) v(xcore.p1e) v(xcore.xcomp.strobe)
+.include benches/core_options.spice
+* The XSPICE devices would cut trtol to 1 for the whole core, which doubled its time points;
+* at 7, the simulator's own default, the sampled output moved by at most 8 uV.
+.options xtrtol=7
+.tran 2n {tstop} 0 2n uic
 
 * DECISIONS 2 AND 3 (and the untrimmed output, read before decision 1)
 .meas tran v_dec1 find par('v(outp)-v(outn)') at={tread1}
 .meas tran v_dec2 find par('v(outp)-v(outn)') at={tread2}
 .meas tran v_dec3 find par('v(outp)-v(outn)') at={tread3}
 .meas tran step2_mv param='1e3*(v_dec2-v_dec3)*sgn(v_dec2)'
+
+* p1e falling to the strobe's rise in each decision cycle: a negative lag is a strobe that
+* decided on the inputs of an earlier phase
+.meas tran pf1 when v(xcore.p1e)={vdd/2} fall=1 td={k1*tclk}
+.meas tran sr1 when v(xcore.xcomp.strobe)={vdd/2} rise=1 td={k1*tclk}
+.meas tran pf2 when v(xcore.p1e)={vdd/2} fall=1 td={k2*tclk}
+.meas tran sr2 when v(xcore.xcomp.strobe)={vdd/2} rise=1 td={k2*tclk}
+.meas tran pf3 when v(xcore.p1e)={vdd/2} fall=1 td={k3*tclk}
+.meas tran sr3 when v(xcore.xcomp.strobe)={vdd/2} rise=1 td={k3*tclk}
+.meas tran early_strobes param='(sr1 < pf1) + (sr2 < pf2) + (sr3 < pf3)'
 
 * the cycle of the third strobe, as a check of the timing above (expected k3)
 .meas tran t_comp3 when v(comp_en)={vdd/2} rise=3

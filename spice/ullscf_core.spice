@@ -7,6 +7,7 @@
 .include int3.spice
 .include int4.spice
 .include int5.spice
+.include compsel.spice
 
 .subckt ullscf_core vdd vss inp inn outp outn clk vcmo vcmi ibias t0 t1 t2 t3 t4 t5
 + short_in swap comp_en q
@@ -32,19 +33,7 @@ xint5 vdd vss outp outn v3p v3n v4p v4n vcmo vcmi
 xdac vdd vss t0 t1 t2 t3 t4 t5 s1n s1p vcmo vcmi p1 p1e p2 p2e trimdac
 
 * COMPARATOR
-* Its inputs are exchanged while swap is high; ullscf_cal re-inverts q in that state. The
-* input switches close only in a cycle with comp_en high: their bootstrap capacitors then
-* recharge in every other cycle, and the comparator's kickback stays off the output.
-xswi swapn swap vdd vss sg13g2_inv_1
-xsls sel_s comp_en swapn vdd vss sg13g2_and2_1
-xslx sel_x comp_en swap vdd vss sg13g2_and2_1
-xsw1 vdd vss sel_s outp cp sw_boot
-xsw2 vdd vss sel_s outn cn sw_boot
-xsw3 vdd vss sel_x outn cp sw_boot
-xsw4 vdd vss sel_x outp cn sw_boot
-xeni comp_enn comp_en vdd vss sg13g2_inv_1
-xstb strobe p1e comp_enn vdd vss sg13g2_nor2_1
-xcmp vdd vss cp cn strobe q strongarm
+xcomp vdd vss outp outn clk p1e swap comp_en q compsel
 
 * REFERENCE DECOUPLING
 * The series rsil damps the capacitor: the cap_cmim model's own 55 mohm alone with 10 pF gives
@@ -53,6 +42,4 @@ xrdo vcmo vcmo_d vss rsil w=10u l=5u   $ about 4 ohm, 40 ps with the capacitor
 xdco vcmo_d vss cap_cmim w=80u l=80u   $ about 10 pF: holds vcmo through each phase's kick
 xrdi vcmi vcmi_d vss rsil w=10u l=5u
 xdci vcmi_d vss cap_cmim w=80u l=80u
-xwcp cp vss cparasitic c=5f
-xwcn cn vss cparasitic c=5f
 .ends ullscf_core

@@ -133,3 +133,52 @@ def test_record_shorter_than_asked_fails(tmp_path):
     run = run_cli("tone", path, "--first", first, "--count", 250, "--freq", 200e3,
                   "--amplitude", 0.05)
     assert run.returncode == 2
+
+
+# ---- stopband tones of unequal input amplitudes, and a second window ----
+
+def test_each_tone_divided_by_its_own_amplitude():
+    # 0.05 V at 200 kHz and 1.25 MHz, 0.2 V at the stopband tones, all read back at 0 dB gain
+    n = np.arange(375)
+    inputs = dict(zip(TONES, [0.05, 0.05, 0.2, 0.2]))
+    x = sum(a * np.cos(2 * np.pi * f / CLOCK * n + 0.3) for f, a in inputs.items())
+    for order in (TONES, TONES[::-1]):
+        fig = spectrum.stopband_figures(x, CLOCK, order, [inputs[f] for f in order])
+        assert fig["droop_db"] == pytest.approx(0, abs=0.05)
+        assert fig["rej_2125k_db"] == pytest.approx(0, abs=0.05)
+        assert fig["rej_3m_db"] == pytest.approx(0, abs=0.05)
+    # a single amplitude for all would read the stopband tones 12 dB high
+    fig = spectrum.stopband_figures(x, CLOCK, TONES, 0.05)
+    assert fig["rej_3m_db"] == pytest.approx(-12.04, abs=0.05)
+
+
+def test_amplitudes_must_match_tones():
+    with pytest.raises(spectrum.WaveError):
+        spectrum.stopband_figures(tones([0, 0, 0, 0], TONES), CLOCK, TONES, [0.05, 0.05])
+
+
+def test_second_window_shift(tmp_path):
+    # the 3 MHz tone is 2 dB lower in the second half of the record: the later window is
+    # printed and the shift between windows reads 2 dB
+    n = np.arange(400)
+    x = tones([0, -1, -50, -60], TONES, count=400)
+    late = n >= 200
+    x[late] += 0.05 * (10 ** (-62 / 20) - 10 ** (-60 / 20)) * np.cos(
+        2 * np.pi * 3e6 / CLOCK * n[late] + 0.7)
+    path = tmp_path / "wave.txt"
+    first = held_wave(x, path)
+    run = run_cli("stopband", path, "--first", first, "--count", 200, "--second",
+                  first + 200 / CLOCK, "--freq", *TONES, "--amplitude", 0.05)
+    assert run.returncode == 0, run.stderr
+    lines = {k: float(v) for k, v in (line.split(" = ") for line in run.stdout.strip().split("\n"))}
+    assert lines["rej_3m_db"] == pytest.approx(62, abs=0.05)
+    assert lines["window_shift_db"] == pytest.approx(2, abs=0.05)
+    assert lines["rej_2125k_db"] == pytest.approx(50, abs=0.05)
+
+
+def test_second_window_past_the_record_fails(tmp_path):
+    path = tmp_path / "wave.txt"
+    first = held_wave(tones([0, -1, -50, -60], TONES, count=250), path)
+    run = run_cli("stopband", path, "--first", first, "--count", 200, "--second",
+                  first + 100 / CLOCK, "--freq", *TONES, "--amplitude", 0.05)
+    assert run.returncode == 2

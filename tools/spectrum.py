@@ -100,11 +100,18 @@ def tone_figures(samples, clock_hz, f0, amplitude):
     return {"gain_db": gain, "thd_db": thd_db(samples, clock_hz, f0)}
 
 
-def stopband_figures(samples, clock_hz, freqs, amplitude):
-    """freqs: passband tone, cutoff tone, then the two stopband tones, in any order given."""
+def stopband_figures(samples, clock_hz, freqs, amplitudes):
+    """freqs: passband tone, cutoff tone, then the two stopband tones, in any order given,
+    each with its own input amplitude."""
+    if np.ndim(amplitudes) == 0:
+        amplitudes = [amplitudes]
+    if len(amplitudes) == 1:
+        amplitudes = list(amplitudes) * len(freqs)
+    if len(amplitudes) != len(freqs):
+        raise WaveError("give one amplitude, or one for each tone")
     order = sorted(freqs)
     amps = dict(zip(freqs, fit(samples, clock_hz, freqs)))
-    g = {f: db(amps[f] / amplitude) for f in freqs}
+    g = {f: db(amps[f] / a) for f, a in zip(freqs, amplitudes)}
     passband, cutoff, stop1, stop2 = order
     return {
         "droop_db": g[passband] - g[cutoff],
@@ -122,20 +129,29 @@ def main(argv=None):
                         help="time of the first sample, at the end of p1")
     parser.add_argument("--count", type=int, required=True, help="samples, one a clock")
     parser.add_argument("--freq", type=float, nargs="+", required=True)
-    parser.add_argument("--amplitude", type=float, required=True,
-                        help="differential input amplitude of each tone, V")
+    parser.add_argument("--amplitude", type=float, nargs="+", required=True,
+                        help="differential input amplitude of the tones, V: one for all, or one each")
+    parser.add_argument("--second", type=float,
+                        help="stopband: time of the first sample of a second window of the same "
+                             "count; its figures are printed, with the largest change from the "
+                             "first window as window_shift_db")
     args = parser.parse_args(argv)
     try:
         t, v = read_wave(args.wave)
         samples = sample(t, v, args.first, args.clock, args.count)
         if args.mode == "tone":
-            if len(args.freq) != 1:
-                raise WaveError("tone takes one frequency")
-            figures = tone_figures(samples, args.clock, args.freq[0], args.amplitude)
+            if len(args.freq) != 1 or len(args.amplitude) != 1:
+                raise WaveError("tone takes one frequency and one amplitude")
+            figures = tone_figures(samples, args.clock, args.freq[0], args.amplitude[0])
         else:
             if len(args.freq) != 4:
                 raise WaveError("stopband takes four frequencies")
             figures = stopband_figures(samples, args.clock, args.freq, args.amplitude)
+            if args.second is not None:
+                later = sample(t, v, args.second, args.clock, args.count)
+                second = stopband_figures(later, args.clock, args.freq, args.amplitude)
+                shift = max(abs(second[k] - figures[k]) for k in figures)
+                figures = dict(second, window_shift_db=shift)
     except WaveError as err:
         print(f"spectrum: {err}", file=sys.stderr)
         return 2

@@ -1,0 +1,176 @@
+Design review table
+===================
+
+The plan was reviewed by reading before any circuit was drawn (R1 to R8, then C1 from its second
+round). The first whole circuit was reviewed from its netlists and CI records (D1 to D7), the
+plan's revision for run cost and the DAC before it was filed (P1 to P5), and the common-mode-free
+trim DAC's scheme before the cell changed (F1 to F4). Each row gives the failing case, its
+severity, what the design does about it, and the bench, test or run that answers it. A row
+whose answer is not built yet says so and stands on signoff/pending.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 32 25
+
+   * - case
+     - failing case
+     - severity
+     - fix
+     - answered by
+   * - R1
+     - A transmission gate on a 0.55 V node is off at 1.08 V, slow and cold
+     - high
+     - NMOS switches with gates above the supply: sw_boot where the signal passes, boosted
+       phases from phasegen for fixed 0.55 V nodes, plain NMOS on 0.3 V nodes
+     - switch bench (row switch_settling; project row switch_vgs), every corner at -40 and 85 C
+   * - R2
+     - Same-phase integrators put two delays in each ladder loop, and the ladder oscillates
+     - high
+     - INT1, 3, 5 transfer in p2 and INT2, 4 in p1; bilinear terminations and bridging
+       capacitors C2 + 1/(4 L2), C4 + 1/(4 L4)
+     - tests/test_ladder.py (charge equations stepped phase by phase against
+       scipy.signal.ellip; one-phase table must fail); tone and stopband benches
+   * - R3
+     - The stability bench frozen in one phase has no valid operating point and skips the hold
+       phase
+     - high
+     - bench-only DC paths; operating point checked; Tian's method in both phases of all five
+       integrators (rebuilt on the real loop, see D3)
+     - stb bench (rows stability_diff, stability_cm)
+   * - R4
+     - A plain DFT of a non-coherent stopband record reads leakage
+     - high
+     - least-squares fit of DC and each tone at its exact frequency; decks start from .ic
+       values
+     - tests/test_spectrum.py
+   * - R5
+     - The CI time budget was off by 2 to 7 times
+     - medium
+     - whole-core decks at the default tolerance with KLU and a 2 ns step ceiling, xtrtol in
+       top, records only as long as settling needs
+     - run times in the README (Run cost); what is still over budget stands on
+       signoff/pending (run_cost)
+   * - R6
+     - A planted DAC fault would not move the model's figure
+     - medium
+     - plant vcmo and vcmi crossed on the DAC; the model bench extracts six signed bit weights
+     - not built yet (the model), on signoff/pending
+   * - R7
+     - A 45 % duty clock leaves too little phase time
+     - medium
+     - clock port 50 +- 2 %; benches run a 48 % duty clock
+     - benches/harness.spice clock, switch and tone benches
+   * - R8
+     - Headroom of the input pair, DAC common-mode charge, DAC unit size, strobe time
+     - low
+     - input pair L >= 0.5 um and input cm 0.25 to 0.35 V; the DAC's common-mode charge is
+       answered by D1; strobe after p1e falls (D5)
+     - ota bench; dac bench; comp bench
+   * - C1
+     - The comparator's swapped state never runs on transistors, and no block re-inverts its
+       decision, so search B may run to a rail
+     - high
+     - q = 1 when the strongarm's inp is above its inn; the core exchanges the inputs with
+       four sw_boot switches while swap is high; ullscf_cal alone inverts q then
+     - comp bench (project row comparator_polarity); compos bench (comparator offset in both
+       swap states, 30 samples); the model bench must take both signs from this network (not
+       built yet, on signoff/pending)
+   * - D1
+     - The trim DAC's common-mode charge moves INT1's summing nodes with the code (10.9 mV at
+       code 0, 21.8 mV at code 32, tt); the step reads 9.46 and 8.83 mV for 10 mV and the span
+       about -38/+34 mV
+     - high
+     - opposite-swing half units (doc/notes/trimdac-scheme.md), reviewed by reading first
+       (F1 to F4)
+     - dac bench (project rows dac_step, dac_cm) at every corner
+   * - D2
+     - The stopband record starts before the filter has settled: 62.8, 70.1 and 70.8 dB at
+       3 MHz from 4, 6 and 8 us
+     - high
+     - records from 8 and 9 us, 150 clocks each; stopband tones of 0.4 Vppd, passband tones of
+       0.1 Vppd; figures from the later window
+     - stopband bench (project row stopband_windows: at most 0.2 dB between the windows);
+       tests of the second window in tests/test_spectrum.py
+   * - D3
+     - The stability bench is not the real loop (ideal C for the branches, no DAC, forced
+       summing nodes), so its operating-point check cannot fail
+     - high
+     - each configuration from the real scbranch, sw_n, trimdac and cap_cmim with the phases
+       held as DC levels; summing-node common mode from a short transient in the bench
+     - stb bench (doc/notes/stb-real-loop.md)
+   * - D4
+     - The ADC load differs between harness, ladder script and stb
+     - medium
+     - a sampled ADC (benches/adc_load.spice: 0.5 pF a side, bootstrapped switches, tracks
+       while clk is high, reset to vcmo otherwise) in every whole-core bench; ladder.py and stb
+       load INT5 with it in p1 only
+     - tone, stopband, top, startup; stb
+   * - D5
+     - The comparator bench selects and strobes differently from the core; comp_en arrives
+       about 1.25 ns after the clock edge while p1e is still low, so the core's strobe fired
+       on stale inputs
+     - high
+     - the comparator section is one subcircuit (spice/compsel.spice) used by the core and the
+       benches; the strobe is NOR3(p1e, comp_enn, clk), held low through the first half of
+       the cycle
+     - comp bench (project row strobe_order: 0 early strobes in five comp_en cycles; the
+       former NOR2 strobe read 5); top bench (project row strobe_order_core)
+   * - D6
+     - The specification's corner crossings were never run
+     - medium
+     - sweep/crossings.toml adds slow-hot, fast-cold, fast-hot at 1.08 V and the two passive
+       crossings; `make crossings` runs each block's short bench there
+     - doc/crossings.md, the recorded results
+   * - D7
+     - The OTA's open-loop phase margin is 54.6 deg at ff, -40 C (budget 55); the table
+       pointed at README figures that were not there
+     - low
+     - OTA compensation trimmed; the README carries the OTA bench's figures with their runs
+     - benches/ota.sp (outside signoff), README
+   * - P1
+     - A common-mode-free DAC of whole 4 fF units cannot step 1.25 mV
+     - high
+     - half units (see D1)
+     - dac bench
+   * - P2
+     - A DAC span row of +-40 mV fails on a perfect DAC
+     - medium
+     - the step row is 1.25 to 1.40 mV, which gives -40/+38.75 mV
+     - dac bench (row dac_step)
+   * - P3
+     - A shared boosted phase on the signal switches breaks the 1 kohm budget
+     - medium
+     - signal switches stay bootstrapped
+     - switch bench
+   * - P4
+     - The run-cost budget is tight
+     - medium
+     - the levers of R5, in order; the CPU-minute total is reported
+     - README (Run cost), signoff/pending (run_cost)
+   * - P5
+     - A core transient inside stb would rerun at every corner under the Miller fault and may
+       void the run
+     - medium
+     - stb takes its common mode from its own integrator network's short transient
+     - stb bench under the Miller-cut fault
+   * - F1
+     - With half units of cin1/200 the 31 to 32 carry step reads 1.233 mV at tt, under 1.25
+     - high
+     - half unit at the kit's smallest cap_cmim, 1.14 x 1.14 um (2.13 fF)
+     - dac bench (row dac_step)
+   * - F2
+     - A 2.048 fF half unit cannot be drawn (MIM.a)
+     - medium
+     - as F1
+     - dac bench; trimdac cell
+   * - F3
+     - The scheme note claimed x and y draw opposite charges from the references; both move
+       charge from vcmo to vcmi
+     - low
+     - note corrected
+     - doc/notes/trimdac-scheme.md
+   * - F4
+     - 88 MOS against 50, on a core already over its run budget
+     - medium
+     - see doc/notes/trimdac-scheme.md for the devices kept
+     - dac bench; whole-core run times

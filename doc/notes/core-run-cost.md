@@ -24,3 +24,32 @@ integration and rshunt = 1e9; we took the tighter tolerance, which adds no eleme
 gear. An ideal capacitor or a 4 ohm rsil in series with the 10 pF vcmo decoupling also ran
 two of the stretches through, since the cap_cmim model's own 55 mohm gives that node a
 0.55 ps time constant; the rsil stays in ullscf_core as the decoupling's damping.
+
+## Levers measured on the 514-MOS core (second round)
+
+Each lever was run on the tone deck at tt for 1.2 us (30 clocks), one ngspice thread a run,
+five runs sharing the machine; the samples compared are the 19 end-of-p1 outputs after 0.43 us.
+
+| settings | time points a clock | run time | largest sample difference from reltol 2e-4 |
+|---|---|---|---|
+| reltol 2e-4, 0.5 ns ceiling (the first landing) | 307 | 188 s | - |
+| reltol 1e-3, 0.5 ns ceiling | 190 | 115 s | 12.9 uV |
+| reltol 1e-3, 2 ns ceiling | 144 | 101 s | 10.8 uV |
+| reltol 1e-3, 2 ns ceiling, KLU | 144 | 92 s | 10.8 uV |
+| reltol 1e-3, 5 ns ceiling, KLU | 138 | 94 s | 9.8 uV |
+| as above with trtol 40 | - | stopped at 0.13 us, timestep too small | - |
+
+About 130 of the remaining points a clock fall in the 3 ns after each clock edge, where the
+phase generator, the boosters and the switches move; the flat parts of the phases cost 8 to 16.
+The top deck (1.2 us, tt, the same settings with KLU and a 2 ns ceiling) took 8367 points and
+180 s with the XSPICE devices' trtol of 1, and 4226 points and 99 s with xtrtol = 7; its
+end-of-p1 samples differed by at most 7.9 uV.
+
+With reltol 1e-3 the stops at vcmo came back once the records were long: stopband at tt at
+0.81 us and tone at tt at 4.53 us, both as p1e rose. On a deck that stopped at 0.81 us, none of
+these ran through: itl4 = 40 (same stop), trap integration (0.33 us), an ideal 4 ohm in place
+of the rsil damping (0.39 us), the fixed capacitors in place of the sampled ADC (0.69 us).
+rshunt = 1e9 ran the same deck through 2 us. Each change moves the time steps, so one stretch
+that runs through is weak evidence; the whole-core decks now carry rshunt = 1e9 and the
+records of the sign-off runs are the test. The phase generator's forward-biased well junction
+was found and fixed on the way (phasegen-well-junction.md), but it was not the cause.

@@ -46,10 +46,14 @@ The top deck (1.2 us, tt, the same settings with KLU and a 2 ns ceiling) took 83
 end-of-p1 samples differed by at most 7.9 uV.
 
 With reltol 1e-3 the stops at vcmo came back once the records were long: stopband at tt at
-0.81 us and tone at tt at 4.53 us, both as p1e rose. On a deck that stopped at 0.81 us, none of
-these ran through: itl4 = 40 (same stop), trap integration (0.33 us), an ideal 4 ohm in place
-of the rsil damping (0.39 us), the fixed capacitors in place of the sampled ADC (0.69 us).
-rshunt = 1e9 ran the same deck through 2 us. Each change moves the time steps, so one stretch
-that runs through is weak evidence; the whole-core decks now carry rshunt = 1e9 and the
-records of the sign-off runs are the test. The phase generator's forward-biased well junction
-was found and fixed on the way (phasegen-well-junction.md), but it was not the cause.
+0.81 us and tone at tt at 4.53 us, always 1.34 to 1.36 ns after a rising clock edge, as p1e
+rose. A deck that stopped at 0.81 us stopped the same way with each of these: itl4 = 40 (same
+time), trap integration (0.33 us), gmin 1e-10 (0.81 us), vntol 1e-5 (0.27 us), an ideal 4 ohm in
+place of the rsil damping (0.39 us), 1 pF more directly on vcmo (0.77 us), the fixed capacitors
+in place of the sampled ADC (0.69 us), and the pass devices' gates moved to an RC-filtered copy
+of vcmo (0.53 us). rshunt = 1e9 and abstol = 1e-10 each ran that deck through 2 us, but the
+whole tone and stopband decks at tt still stopped with them (8.25 us with rshunt; 2.65 and
+7.29 us with abstol), and reltol 5e-4 ran it through 2 us at 1.6 times the cost of 1e-3. The
+phase generator's forward-biased well junction was found and fixed on the way
+(phasegen-well-junction.md), but it was not the cause, which is still not found. The
+whole-core decks therefore stay at reltol 2e-4, with KLU, the 2 ns ceiling and, in top, xtrtol.

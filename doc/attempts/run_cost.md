@@ -1,0 +1,10 @@
+# run_cost: each whole-core run within 15 minutes, CI within 45 minutes on 8 cores
+
+The row is the specification's run budget (a whole-core run at most 15 min on one thread with
+the machine full; CI at most 45 min on 8 cores; the sum reported in CPU-minutes, aimed at 200).
+
+| attempt | what was changed | figure | run |
+|---|---|---|---|
+| 1 | core cut from 1022 to 514 MOS; reltol 2e-4, 0.5 ns ceiling | tone 33 to 39 min, stopband 24 to 27, top about 60; CI about 90 min | clean-clone CI of the first whole core |
+| 2 | reltol 1e-3 with KLU and a 2 ns ceiling (144 points a clock against 307), xtrtol = 7 in top (half its points) | top at tt 29 min with the machine overloaded (load 13); tone and stopband at tt stopped with "timestep too small" at vcmo (4.53, 8.25, 2.65, 0.81, 7.29 us), also with rshunt or abstol loosened | `signoff sim` at tt, schematic; doc/notes/core-run-cost.md |
+| 3 | back to reltol 2e-4, keeping KLU, the 2 ns ceiling and xtrtol; stopband record 15.1 us for its settled windows | see the README's Run cost, from the clean-clone CI run | clean-clone CI |

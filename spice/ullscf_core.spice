@@ -27,9 +27,9 @@ xint5 vdd vss outp outn v3p v3n v4p v4n vcmo vcmi
 + p1 p1e p2 p2e p1b p1eb p2b p2eb vbp vcasp vcasn vbn vbcm int5
 
 * TRIM DAC
-* dp carries the switched array; on INT1's sn it acts as a positive input, so a higher
-* code raises the output.
-xdac vdd vss t0 t1 t2 t3 t4 t5 s1n s1p vcmo vcmi p1 p1e p2 p2e trimdac
+* dp takes the set bits' x groups and the y reference; on INT1's sn it acts as a positive
+* input, so a higher code raises the output.
+xdac vdd vss t0 t1 t2 t3 t4 t5 s1n s1p vcmo vcmi p1 p1e p2 p2e p1b p2b trimdac
 
 * COMPARATOR
 * Its inputs are exchanged while swap is high; ullscf_cal re-inverts q in that state. The

@@ -42,10 +42,14 @@ passives). Short benches also run each corner at -40 and 85 C; their column give
 | differential phase margin (stb.pm_diff_deg) | >= 55 deg | 76.0 | 75.4 | 73.7 | stb, schematic |
 | common-mode phase margin (stb.pm_cm_deg) | >= 45 deg | 57.2 | 58.3 | 53.8 | stb, schematic |
 | comparator polarity (comp.comp_polarity_errors, project row) | 0 cases | 0 | 0 | 0 | comp, schematic |
+| trim DAC step, codes 0-1, 15-16, 31-32, 62-63 (dac.step_min_mv, dac.step_max_mv, project rows) | 1.25 to 1.40 mV | 1.311 to 1.318 | 1.302 to 1.308 | 1.323 to 1.331 | dac, schematic (signoff sim) |
+| INT1 summing-node cm at codes 0 and 63 against 32 (dac.cm_shift_mv, project row) | <= 5 mV | 0.17 | 0.06 | 0.39 | dac, schematic (signoff sim) |
 | offset after calibration, cycles, model agreement | see signoff/pending | - | - | - | model, not built yet |
 
-Power at ss_cold and ff_hot is printed by the same bench; its row holds at tt only. The OTA on
-its own (benches/ota.sp, run outside signoff with the same netlists, 2 pF a side, tt): 65.2 dB
+The whole-core rows (tone, stopband, top, startup) were run with the first trim DAC and have
+not been rerun with the half-unit DAC; the dac rows come from `signoff sim` at each corner, not
+from a whole `signoff run`. Power at ss_cold and ff_hot is printed by the same bench; its row
+holds at tt only. The OTA on its own (benches/ota.sp, run outside signoff with the same netlists, 2 pF a side, tt): 65.2 dB
 DC gain, 234 MHz GBW, 61.8 deg phase margin at unity feedback, 1.25 mA with its share of the
 bias; at ff and -40 C its open-loop phase margin is 54.6 deg, under the 55 deg budget, while the
 integrators' own loops in stb keep at least 73.7 deg. The comparator resolves a 2 mV input in
@@ -80,7 +84,7 @@ deck, log and figures are left in `build/signoff/ullscf.sim.tone/`. `make check`
 | sw_n | xschem leaf | cells/sw_n.sch | plain NMOS switch, for 0.3 V nodes and, on a boosted phase, for fixed 0.55 V nodes |
 | sw_boot | xschem leaf | cells/sw_boot.sch | constant-VGS bootstrapped NMOS switch, where the signal passes |
 | phasegen | xschem leaf | cells/phasegen.sch | non-overlapping p1, p2, early p1e, p2e and their boosted copies |
-| trimdac | xschem leaf | cells/trimdac.sch | 6-bit capacitor DAC into INT1, 1.25 mV a code at the output, code 32 = 0 |
+| trimdac | xschem leaf | cells/trimdac.sch | 6-bit DAC into INT1 of opposite-swing 2.13 fF half units: INT1's summing-node common mode does not move with the code, 1.30 to 1.33 mV a code at the output, code 32 = 0 |
 | strongarm | xschem leaf | cells/strongarm.sch | StrongARM latch with an output SR latch |
 | scbranch | SPICE | spice/scbranch.spice | one switched-capacitor branch, both sides |
 | int1..int5 | SPICE | spice/int1.spice .. int5.spice | one integrator each; int1 holds the input short mux and the DAC input |

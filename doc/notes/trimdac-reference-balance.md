@@ -12,3 +12,7 @@ ff, 1.32 V, 85 C. The same reasoning sets the other switch widths: the charge ea
 switches inject grows with the number of active groups, not with the code, so the groups use
 near-minimum switches (0.3u for groups 0 to 3) and the code steps stay within 0.07 of a step of
 their mean at tt and within 0.08 at ff, 1.32 V, 85 C (codes 0, 1, 2, 15, 16, 31, 32, 33, 47, 48, 62, 63 run).
+
+This note concerns the first DAC. The half-unit array that replaced it keeps the same rule: each
+reference path has the three switches of a group, Mb with its gate at vdd
+(doc/notes/trimdac-scheme.md).

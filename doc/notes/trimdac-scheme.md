@@ -102,5 +102,6 @@ The bench was also run once at tt on the first DAC (its schematic from the commi
 array, the two boosted ports left off). It read INT1's summing nodes 21.9 mV below vcmi at code
 32 and 10.9 mV below at code 0, codes 0 and 63 at -38.7 and +34.1 mV, and steps of 1.018 to
 1.320 mV: the figures of the review that found the fault (D1). That run stopped on its own
-settling check, since the first DAC's common-mode charge also moved the difference, so its rows
-read no value and fail.
+settling check (the first segment moved 0.011 mV in its last clock), so its rows read no value
+and fail.
+

@@ -159,13 +159,17 @@ Each whole-core run is one ngspice thread. In `signoff run` with eight runs shar
 machine's eight cores, tone (16 us) took 30 to 34 minutes a corner, stopband (12 us) 22 to
 25 minutes and top (17.9 us, with Icarus) about 63 minutes. That is over the 15 minutes a
 whole-core run that we aimed at, and the whole of CI takes over an hour on eight cores
-against the 40 minutes we aimed at (signoff/pending lists both). The core has 514 MOS; the
-decks run gear at reltol 2e-4 with a 0.5 ns step ceiling (doc/notes/core-run-cost.md).
+against the 40 minutes we aimed at (signoff/pending lists both). The core had 514 MOS in
+those runs; the half-unit trim DAC (70 MOS against 50) brings it to 534. The decks run gear at
+reltol 2e-4 with a 0.5 ns step ceiling (doc/notes/core-run-cost.md). The dac bench (INT1 with
+the trim DAC, 114 clocks at reltol 1e-3) took 2.3 to 2.8 minutes a corner on one thread.
 
 ## Tests
 
 `make test` runs `tests/test_ladder.py` (the capacitor table stepped phase by phase against
 scipy.signal.ellip at 51 frequencies within 0.05 dB, a one-phase table that must fail, the
-quantised table against the specification's masks, a stale or garbled input) and
+quantised table against the specification's masks, a stale or garbled input),
 `tests/test_spectrum.py` (four tones at N = 375 within 0.05 dB, tones in both orders, a known
-THD, a factor of 2, the droop's sign, sampling in p1, bad waveforms that must fail).
+THD, a factor of 2, the droop's sign, sampling in p1, bad waveforms that must fail) and
+`tests/test_dac_bench.py` (the DAC bench's ladder DC gain against the table's charge equations,
+its nearness to 0.5, a missing or repeated constant that must fail).

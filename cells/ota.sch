@@ -129,19 +129,19 @@ C {lab_pin.sym} -20 780 0 0 {name=l74 sig_type=std_logic lab=vbp}
 C {lab_pin.sym} 20 810 0 0 {name=l75 sig_type=std_logic lab=outn}
 C {lab_pin.sym} 20 780 0 0 {name=l76 sig_type=std_logic lab=vdd}
 T {same as MP15} -40 830 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 320 780 0 0 {name=RZ1 w=1u l=4.2u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 320 780 0 0 {name=RZ1 w=1u l=4.6u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 320 750 0 0 {name=l77 sig_type=std_logic lab=x1}
 C {lab_pin.sym} 320 810 0 0 {name=l78 sig_type=std_logic lab=z1}
-T {~1.1 kohm: zero in the LHP near p2} 280 830 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 640 780 0 0 {name=RZ2 w=1u l=4.2u model=rppd body=vss spiceprefix=X b=0 m=1}
+T {~1.2 kohm: zero in the LHP near p2; 4.6u with CC 16u for 55 deg at ff, -40 C} 280 830 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 640 780 0 0 {name=RZ2 w=1u l=4.6u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 640 750 0 0 {name=l79 sig_type=std_logic lab=x2}
 C {lab_pin.sym} 640 810 0 0 {name=l80 sig_type=std_logic lab=z2}
 T {same as RZ1} 600 830 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 960 780 0 0 {name=CC1 model=cap_cmim w=15.5u l=15.5u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 960 780 0 0 {name=CC1 model=cap_cmim w=16u l=16u m=1 spiceprefix=X}
 C {lab_pin.sym} 960 750 0 0 {name=l81 sig_type=std_logic lab=outp}
 C {lab_pin.sym} 960 810 0 0 {name=l82 sig_type=std_logic lab=z1}
-T {Miller ~0.37 pF: GBW ~225 MHz at gm 0.7 mS} 920 830 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 1280 780 0 0 {name=CC2 model=cap_cmim w=15.5u l=15.5u m=1 spiceprefix=X}
+T {Miller ~0.39 pF: GBW ~230 MHz at gm 0.7 mS; 16u for 55 deg at ff, -40 C} 920 830 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 1280 780 0 0 {name=CC2 model=cap_cmim w=16u l=16u m=1 spiceprefix=X}
 C {lab_pin.sym} 1280 750 0 0 {name=l83 sig_type=std_logic lab=outn}
 C {lab_pin.sym} 1280 810 0 0 {name=l84 sig_type=std_logic lab=z2}
 T {same as CC1} 1240 830 0 0 0.2 0.2 {}

@@ -1,198 +1,571 @@
 stb: Tian loop gain of every integrator in both clock phases, differential and common mode
-* Each configuration is one OTA with its CMFB and the capacitor network its integrator has in
-* that phase, the loop broken at the OTA outputs by a series voltage probe and a shunt current
-* probe on each side (Tian et al., "Striving for small-signal stability", IEEE Circuits and
-* Devices Magazine, 2001): one AC run with voltage and one with current injection, antisymmetric
-* for the differential loop and symmetric for the common-mode loop; T = (Tv*Ti - 1)/(Tv + Ti + 2).
-* The summing nodes and cmc touch only caps and gates with the phases frozen, so each gets a
-* bench-only DC path through 1 GH to its running value: summing nodes at vcmi with the
-* differential output held at zero, cmc at vbcm + outcm - vcmo as the SC CMFB settles it.
-* The deck prints failing figures unless every OTA output sits at 0.55 +- 0.01 V and every
-* summing node at 0.30 +- 0.02 V in the operating point.
+* Each integrator's own network (its OTA, CMFB, feedback and bridging capacitors, every
+* switched branch it owns, the branches and the ADC that sample its output, and the trim DAC
+* on INT1) is built from the real cells and copies spice/int1.spice .. int5.spice; the other
+* integrators' outputs are held at vcmo and their summing nodes at vcmi. A short transient of
+* these networks with the phases running gives each floating node's voltage at the end of each
+* phase; the phases are then held as DC levels and 1 GH paths take those nodes to the
+* transient's values for the operating point. The loop is broken at the OTA outputs by a series
+* voltage probe and a shunt current probe on each side (Tian et al., "Striving for small-signal
+* stability", IEEE Circuits and Devices Magazine, 2001): T = (Tv*Ti - 1)/(Tv + Ti + 2).
 
 .include spice/ladder_caps.spice
+.include spice/scbranch.spice
+
+.param vbh={vdd+0.55}
+.param tclk=40n
 
 * SUPPLIES AND REFERENCES
 Vdd vdd 0 {vdd}
-Iref1 vdd ibias1 20u
-Iref2 vdd ibias2 20u
+Iref vdd ibias 20u
 Vcmo_src vcmo_s 0 0.55
 Rcmo vcmo_s vcmo 50
 Ccmo vcmo 0 100p
 Vcmi_src vcmi_s 0 0.3
 Rcmi vcmi_s vcmi 50
 Ccmi vcmi 0 100p
-Vhi hi 0 {vdd+0.55}
 Vlo lo 0 0
+Vhi hi 0 {vdd}
 
-* ONE CONFIGURATION
-* csum: capacitance from each summing node to AC ground (branches transferring in this
-* phase, bridging caps); cload: load on each output in this phase plus the output wiring.
-.subckt stbcfg vdd vbp vcasp vcasn vbn vbcm vcmo vcmi p1b p2b cf=1p csum=1a cload=1p
+* PHASES
+* Held as DC levels for the operating point and the loop gain (dc values, altered per phase);
+* running for the transient, which starts in p1. Boosted lines swing to vdd + vcmo, the
+* bootstrap's own target, so the boosted switches are no weaker here than in the filter.
+Vp1 p1 0 dc {vdd} pulse({vdd} 0 18.8n 0.2n 0.2n 21.6n {tclk})
+Vp1e p1e 0 dc {vdd} pulse({vdd} 0 18.3n 0.2n 0.2n 22.1n {tclk})
+Vp2 p2 0 dc 0 pulse(0 {vdd} 20.5n 0.2n 0.2n 18.1n {tclk})
+Vp2e p2e 0 dc 0 pulse(0 {vdd} 20.5n 0.2n 0.2n 17.6n {tclk})
+Vp1b p1b 0 dc {vbh} pulse({vbh} 0 18.8n 0.2n 0.2n 21.6n {tclk})
+Vp1eb p1eb 0 dc {vbh} pulse({vbh} 0 18.3n 0.2n 0.2n 22.1n {tclk})
+Vp2b p2b 0 dc 0 pulse(0 {vbh} 20.5n 0.2n 0.2n 18.1n {tclk})
+Vp2eb p2eb 0 dc 0 pulse(0 {vbh} 20.5n 0.2n 0.2n 17.6n {tclk})
+
+* BIAS: one cell for the five OTAs, as in the core
+Xbias vdd 0 ibias vbp vcasp vcasn vbn vbcm bias
+
+* AMPLIFIER, PROBES AND BENCH-ONLY DC PATHS, common to every network
+* scm, odset: summing-node common mode and output differential from the transient; cmcd: the
+* CMFB's offset from its ideal steady state (cmc = outcm - vcmo + vbcm) in the transient.
+.subckt stbamp vdd sp sn op on cmc vbp vcasp vcasn vbn vbcm vcmo p1b p2b scm odset cmcd
 Xota vdd 0 sp sn oap oan cmc vbp vcasp vcasn vbn ota
 Xcmfb vdd 0 op on cmc vcmo vbcm p1b p2b cmfb
 Vtp op oap dc 0 ac 0
 Vtn on oan dc 0 ac 0
 Itp 0 op dc 0 ac 0
 Itn 0 on dc 0 ac 0
-Cfp sn op {cf}
-Cfn sp on {cf}
-Csp sp vcmi {csum}
-Csn sn vcmi {csum}
-Cwsp sp 0 5f
-Cwsn sn 0 5f
-Clp op 0 {cload}
-Cln on 0 {cload}
-Efp fp 0 vol='v(vcmi) - 0.5*(v(op) - v(on))'
-Efn fn 0 vol='v(vcmi) + 0.5*(v(op) - v(on))'
+Efp fp 0 vol='v(scm) - 0.5*(v(op) - v(on) - v(odset))'
+Efn fn 0 vol='v(scm) + 0.5*(v(op) - v(on) - v(odset))'
 Lfp fp sp 1G
 Lfn fn sn 1G
-Ecm cmd 0 vol='v(vbcm) + 0.5*(v(op) + v(on)) - v(vcmo)'
+Ecm cmd 0 vol='v(vbcm) + 0.5*(v(op) + v(on)) - v(vcmo) + v(cmcd)'
 Lcm cmd cmc 1G
-* Without these the operating point can fail (gmin and source stepping both stall at some corners)
 .nodeset v(op)=0.55 v(on)=0.55 v(oap)=0.55 v(oan)=0.55 v(sp)=0.3 v(sn)=0.3 v(cmc)=0.42
 .nodeset v(xota.x1)=0.42 v(xota.x2)=0.42 v(xota.f1)=0.18 v(xota.f2)=0.18 v(xota.cmg)=0.65
-.ends stbcfg
+.ends stbamp
 
-* PHASE P1: INT2 and INT4 transfer, INT1, INT3 and INT5 hold
-Xbias1 vdd 0 ibias1 vbp1 vcasp1 vcasn1 vbn1 vbcm1 bias
-X1p1 vdd vbp1 vcasp1 vcasn1 vbn1 vbcm1 vcmo vcmi hi lo stbcfg cf={cf1} csum={cb31} cload={cl_p1_1+20f}
-X2p1 vdd vbp1 vcasp1 vcasn1 vbn1 vbcm1 vcmo vcmi hi lo stbcfg cf={cf2} csum={c12+c32} cload={cl_p1_2+20f}
-X3p1 vdd vbp1 vcasp1 vcasn1 vbn1 vbcm1 vcmo vcmi hi lo stbcfg cf={cf3} csum={cb13+cb53} cload={cl_p1_3+20f}
-X4p1 vdd vbp1 vcasp1 vcasn1 vbn1 vbcm1 vcmo vcmi hi lo stbcfg cf={cf4} csum={c34+c54} cload={cl_p1_4+20f}
-X5p1 vdd vbp1 vcasp1 vcasn1 vbn1 vbcm1 vcmo vcmi hi lo stbcfg cf={cf5} csum={cb35} cload={cl_p1_5+40f}
+* INT1, after spice/int1.spice, with the trim DAC at code 32 and short_in low
+.subckt stbnet1 vdd vbp vcasp vcasn vbn vbcm vcmo vcmi p1 p1e p2 p2e p1b p1eb p2b p2eb
++ scm odset cmcd lo hi
+xamp vdd sp sn outp outn cmc vbp vcasp vcasn vbn vbcm vcmo p1b p2b scm odset cmcd stbamp
+xcfp sn outp cap_cmim w={cf1_w} l={cf1_l}
+xcfn sp outn cap_cmim w={cf1_w} l={cf1_l}
+xinv p1n p1 vdd 0 sg13g2_inv_1
+xnor pin p1n lo vdd 0 sg13g2_nor2_1
+xand psh p1 lo vdd 0 sg13g2_and2_1
+xlp vdd 0 pin vcmo lp sw_boot
+xln vdd 0 pin vcmo ln sw_boot
+xmp vdd 0 psh vcmo lp sw_boot
+xmn vdd 0 psh vcmo ln sw_boot
+xrp rp vcmo p1eb 0 sw_n
+xrn rn vcmo p1eb 0 sw_n
+xtp lp vcmi p2 0 sw_n
+xtn ln vcmi p2 0 sw_n
+xsp rp sn p2 0 sw_n
+xsn rn sp p2 0 sw_n
+xcip rp lp cap_cmim w={cin1_w} l={cin1_l}
+xcin rn ln cap_cmim w={cin1_w} l={cin1_l}
+xwlp lp 0 cparasitic c=12f
+xwln ln 0 cparasitic c=12f
+xbd1 vdd 0 outp outn sp sn vcmo vcmi p1 p1eb p2 scbranch w={cd1_w} l={cd1_l}
+xb21 vdd 0 vcmo vcmo sp sn vcmo vcmi p1 p1eb p2 scbranch w={c21_w} l={c21_l}
+xbb31p sp vcmo cap_cmim w={cb31_w} l={cb31_l}
+xbb31n sn vcmo cap_cmim w={cb31_w} l={cb31_l}
+xwop outp 0 cparasitic c=20f
+xwon outn 0 cparasitic c=20f
+xwsp sp 0 cparasitic c=5f
+xwsn sn 0 cparasitic c=5f
+xdac vdd 0 lo lo lo lo lo hi sn sp vcmo vcmi p1 p1e p2 p2e trimdac
+* loads: INT2's input branch, INT3's bridge
+xl12 vdd 0 outp outn vcmi vcmi vcmo vcmi p2 p2eb p1 scbranch w={c12_w} l={c12_l}
+xlb13p vcmi outp cap_cmim w={cb13_w} l={cb13_l}
+xlb13n vcmi outn cap_cmim w={cb13_w} l={cb13_l}
+.ends stbnet1
 
-* PHASE P2: INT1, INT3 and INT5 transfer, INT2 and INT4 hold
-Xbias2 vdd 0 ibias2 vbp2 vcasp2 vcasn2 vbn2 vbcm2 bias
-X1p2 vdd vbp2 vcasp2 vcasn2 vbn2 vbcm2 vcmo vcmi lo hi stbcfg cf={cf1} csum={cin1+cd1+c21+cb31} cload={cl_p2_1+20f}
-X2p2 vdd vbp2 vcasp2 vcasn2 vbn2 vbcm2 vcmo vcmi lo hi stbcfg cf={cf2} csum=1a cload={cl_p2_2+20f}
-X3p2 vdd vbp2 vcasp2 vcasn2 vbn2 vbcm2 vcmo vcmi lo hi stbcfg cf={cf3} csum={c23+c43+cb13+cb53} cload={cl_p2_3+20f}
-X4p2 vdd vbp2 vcasp2 vcasn2 vbn2 vbcm2 vcmo vcmi lo hi stbcfg cf={cf4} csum=1a cload={cl_p2_4+20f}
-X5p2 vdd vbp2 vcasp2 vcasn2 vbn2 vbcm2 vcmo vcmi lo hi stbcfg cf={cf5} csum={c45+cd5+cb35} cload={cl_p2_5+40f}
+* INT2, after spice/int2.spice
+.subckt stbnet2 vdd vbp vcasp vcasn vbn vbcm vcmo vcmi p1 p1e p2 p2e p1b p1eb p2b p2eb
++ scm odset cmcd
+xamp vdd sp sn outp outn cmc vbp vcasp vcasn vbn vbcm vcmo p1b p2b scm odset cmcd stbamp
+xcfp sn outp cap_cmim w={cf2_w} l={cf2_l}
+xcfn sp outn cap_cmim w={cf2_w} l={cf2_l}
+xb12 vdd 0 vcmo vcmo sn sp vcmo vcmi p2 p2eb p1 scbranch w={c12_w} l={c12_l}
+xb32 vdd 0 vcmo vcmo sp sn vcmo vcmi p2 p2eb p1 scbranch w={c32_w} l={c32_l}
+xwop outp 0 cparasitic c=20f
+xwon outn 0 cparasitic c=20f
+xwsp sp 0 cparasitic c=5f
+xwsn sn 0 cparasitic c=5f
+* loads: INT1's and INT3's branches
+xl21 vdd 0 outp outn vcmi vcmi vcmo vcmi p1 p1eb p2 scbranch w={c21_w} l={c21_l}
+xl23 vdd 0 outp outn vcmi vcmi vcmo vcmi p1 p1eb p2 scbranch w={c23_w} l={c23_l}
+.ends stbnet2
+
+* INT3, after spice/int3.spice
+.subckt stbnet3 vdd vbp vcasp vcasn vbn vbcm vcmo vcmi p1 p1e p2 p2e p1b p1eb p2b p2eb
++ scm odset cmcd
+xamp vdd sp sn outp outn cmc vbp vcasp vcasn vbn vbcm vcmo p1b p2b scm odset cmcd stbamp
+xcfp sn outp cap_cmim w={cf3_w} l={cf3_l}
+xcfn sp outn cap_cmim w={cf3_w} l={cf3_l}
+xb23 vdd 0 vcmo vcmo sn sp vcmo vcmi p1 p1eb p2 scbranch w={c23_w} l={c23_l}
+xb43 vdd 0 vcmo vcmo sp sn vcmo vcmi p1 p1eb p2 scbranch w={c43_w} l={c43_l}
+xbb13p sp vcmo cap_cmim w={cb13_w} l={cb13_l}
+xbb13n sn vcmo cap_cmim w={cb13_w} l={cb13_l}
+xbb53p sp vcmo cap_cmim w={cb53_w} l={cb53_l}
+xbb53n sn vcmo cap_cmim w={cb53_w} l={cb53_l}
+xwop outp 0 cparasitic c=20f
+xwon outn 0 cparasitic c=20f
+xwsp sp 0 cparasitic c=5f
+xwsn sn 0 cparasitic c=5f
+* loads: INT1's and INT5's bridges, INT2's and INT4's branches
+xlb31p vcmi outp cap_cmim w={cb31_w} l={cb31_l}
+xlb31n vcmi outn cap_cmim w={cb31_w} l={cb31_l}
+xlb35p vcmi outp cap_cmim w={cb35_w} l={cb35_l}
+xlb35n vcmi outn cap_cmim w={cb35_w} l={cb35_l}
+xl32 vdd 0 outp outn vcmi vcmi vcmo vcmi p2 p2eb p1 scbranch w={c32_w} l={c32_l}
+xl34 vdd 0 outp outn vcmi vcmi vcmo vcmi p2 p2eb p1 scbranch w={c34_w} l={c34_l}
+.ends stbnet3
+
+* INT4, after spice/int4.spice
+.subckt stbnet4 vdd vbp vcasp vcasn vbn vbcm vcmo vcmi p1 p1e p2 p2e p1b p1eb p2b p2eb
++ scm odset cmcd
+xamp vdd sp sn outp outn cmc vbp vcasp vcasn vbn vbcm vcmo p1b p2b scm odset cmcd stbamp
+xcfp sn outp cap_cmim w={cf4_w} l={cf4_l}
+xcfn sp outn cap_cmim w={cf4_w} l={cf4_l}
+xb34 vdd 0 vcmo vcmo sn sp vcmo vcmi p2 p2eb p1 scbranch w={c34_w} l={c34_l}
+xb54 vdd 0 vcmo vcmo sp sn vcmo vcmi p2 p2eb p1 scbranch w={c54_w} l={c54_l}
+xwop outp 0 cparasitic c=20f
+xwon outn 0 cparasitic c=20f
+xwsp sp 0 cparasitic c=5f
+xwsn sn 0 cparasitic c=5f
+* loads: INT3's and INT5's branches
+xl43 vdd 0 outp outn vcmi vcmi vcmo vcmi p1 p1eb p2 scbranch w={c43_w} l={c43_l}
+xl45 vdd 0 outp outn vcmi vcmi vcmo vcmi p1 p1eb p2 scbranch w={c45_w} l={c45_l}
+.ends stbnet4
+
+* INT5, after spice/int5.spice, with the ADC and the comparator's input switches
+.subckt stbnet5 vdd vbp vcasp vcasn vbn vbcm vcmo vcmi p1 p1e p2 p2e p1b p1eb p2b p2eb
++ scm odset cmcd lo
+xamp vdd sp sn outp outn cmc vbp vcasp vcasn vbn vbcm vcmo p1b p2b scm odset cmcd stbamp
+xcfp sn outp cap_cmim w={cf5_w} l={cf5_l}
+xcfn sp outn cap_cmim w={cf5_w} l={cf5_l}
+xb45 vdd 0 vcmo vcmo sn sp vcmo vcmi p1 p1eb p2 scbranch w={c45_w} l={c45_l}
+xbd5 vdd 0 outp outn sp sn vcmo vcmi p1 p1eb p2 scbranch w={cd5_w} l={cd5_l}
+xbb35p sp vcmo cap_cmim w={cb35_w} l={cb35_l}
+xbb35n sn vcmo cap_cmim w={cb35_w} l={cb35_l}
+xwop outp 0 cparasitic c=40f
+xwon outn 0 cparasitic c=40f
+xwsp sp 0 cparasitic c=5f
+xwsn sn 0 cparasitic c=5f
+* loads: INT3's bridge, INT4's branch
+xlb53p vcmi outp cap_cmim w={cb53_w} l={cb53_l}
+xlb53n vcmi outn cap_cmim w={cb53_w} l={cb53_l}
+xl54 vdd 0 outp outn vcmi vcmi vcmo vcmi p2 p2eb p1 scbranch w={c54_w} l={c54_l}
+* ADC: 0.5 pF a side, on the output in p1 and reset to vcmo in p2
+xadp vdd 0 p1 outp adp sw_boot
+xadn vdd 0 p1 outn adn sw_boot
+xarp adp vcmo p2b 0 sw_n
+xarn adn vcmo p2b 0 sw_n
+xcadp adp 0 cap_cmim w=18u l=18u
+xcadn adn 0 cap_cmim w=18u l=18u
+* comparator input switches, open outside a comp_en cycle
+xsw1 vdd 0 lo outp cp sw_boot
+xsw2 vdd 0 lo outn cn sw_boot
+xsw3 vdd 0 lo outn cp sw_boot
+xsw4 vdd 0 lo outp cn sw_boot
+xwcp cp 0 cparasitic c=5f
+xwcn cn 0 cparasitic c=5f
+.ends stbnet5
+
+* THE FIVE NETWORKS
+Vscm1 scm1 0 0.3
+Vods1 ods1 0 0
+Vcmcd1 cmcd1 0 0
+X1 vdd vbp vcasp vcasn vbn vbcm vcmo vcmi p1 p1e p2 p2e p1b p1eb p2b p2eb scm1 ods1 cmcd1
++ lo hi stbnet1
+Vscm2 scm2 0 0.3
+Vods2 ods2 0 0
+Vcmcd2 cmcd2 0 0
+X2 vdd vbp vcasp vcasn vbn vbcm vcmo vcmi p1 p1e p2 p2e p1b p1eb p2b p2eb scm2 ods2 cmcd2
++ stbnet2
+Vscm3 scm3 0 0.3
+Vods3 ods3 0 0
+Vcmcd3 cmcd3 0 0
+X3 vdd vbp vcasp vcasn vbn vbcm vcmo vcmi p1 p1e p2 p2e p1b p1eb p2b p2eb scm3 ods3 cmcd3
++ stbnet3
+Vscm4 scm4 0 0.3
+Vods4 ods4 0 0
+Vcmcd4 cmcd4 0 0
+X4 vdd vbp vcasp vcasn vbn vbcm vcmo vcmi p1 p1e p2 p2e p1b p1eb p2b p2eb scm4 ods4 cmcd4
++ stbnet4
+Vscm5 scm5 0 0.3
+Vods5 ods5 0 0
+Vcmcd5 cmcd5 0 0
+X5 vdd vbp vcasp vcasn vbn vbcm vcmo vcmi p1 p1e p2 p2e p1b p1eb p2b p2eb scm5 ods5 cmcd5
++ lo stbnet5
+
+* BOOTSTRAP NODES OF THE SWITCHES CLOSED IN A HELD PHASE
+* Each bootstrap capacitor floats while its phase is high; its top node goes through 10 Gohm to
+* the transient's value. Closed in p1 at the start: vdd + vcmo; open: vdd, as the cell drives it.
+* Through 1 GH in place of 10 Gohm, the first transient step stopped with "timestep too small"
+* at ff_hot. The 10 Gohm paths bleed a bootstrap capacitor by well under 1 mV a phase.
+Ry1 x1.xlp.y y1 10G
+Vy1 y1 0 {vbh}
+Ry2 x1.xln.y y2 10G
+Vy2 y2 0 {vbh}
+Ry3 x1.xbd1.xlp.y y3 10G
+Vy3 y3 0 {vbh}
+Ry4 x1.xbd1.xln.y y4 10G
+Vy4 y4 0 {vbh}
+Ry5 x1.xb21.xlp.y y5 10G
+Vy5 y5 0 {vbh}
+Ry6 x1.xb21.xln.y y6 10G
+Vy6 y6 0 {vbh}
+Ry7 x1.xdac.xbx.y y7 10G
+Vy7 y7 0 {vbh}
+Ry8 x1.xl12.xlp.y y8 10G
+Vy8 y8 0 {vdd}
+Ry9 x1.xl12.xln.y y9 10G
+Vy9 y9 0 {vdd}
+Ry10 x2.xb12.xlp.y y10 10G
+Vy10 y10 0 {vdd}
+Ry11 x2.xb12.xln.y y11 10G
+Vy11 y11 0 {vdd}
+Ry12 x2.xb32.xlp.y y12 10G
+Vy12 y12 0 {vdd}
+Ry13 x2.xb32.xln.y y13 10G
+Vy13 y13 0 {vdd}
+Ry14 x2.xl21.xlp.y y14 10G
+Vy14 y14 0 {vbh}
+Ry15 x2.xl21.xln.y y15 10G
+Vy15 y15 0 {vbh}
+Ry16 x2.xl23.xlp.y y16 10G
+Vy16 y16 0 {vbh}
+Ry17 x2.xl23.xln.y y17 10G
+Vy17 y17 0 {vbh}
+Ry18 x3.xb23.xlp.y y18 10G
+Vy18 y18 0 {vbh}
+Ry19 x3.xb23.xln.y y19 10G
+Vy19 y19 0 {vbh}
+Ry20 x3.xb43.xlp.y y20 10G
+Vy20 y20 0 {vbh}
+Ry21 x3.xb43.xln.y y21 10G
+Vy21 y21 0 {vbh}
+Ry22 x3.xl32.xlp.y y22 10G
+Vy22 y22 0 {vdd}
+Ry23 x3.xl32.xln.y y23 10G
+Vy23 y23 0 {vdd}
+Ry24 x3.xl34.xlp.y y24 10G
+Vy24 y24 0 {vdd}
+Ry25 x3.xl34.xln.y y25 10G
+Vy25 y25 0 {vdd}
+Ry26 x4.xb34.xlp.y y26 10G
+Vy26 y26 0 {vdd}
+Ry27 x4.xb34.xln.y y27 10G
+Vy27 y27 0 {vdd}
+Ry28 x4.xb54.xlp.y y28 10G
+Vy28 y28 0 {vdd}
+Ry29 x4.xb54.xln.y y29 10G
+Vy29 y29 0 {vdd}
+Ry30 x4.xl43.xlp.y y30 10G
+Vy30 y30 0 {vbh}
+Ry31 x4.xl43.xln.y y31 10G
+Vy31 y31 0 {vbh}
+Ry32 x4.xl45.xlp.y y32 10G
+Vy32 y32 0 {vbh}
+Ry33 x4.xl45.xln.y y33 10G
+Vy33 y33 0 {vbh}
+Ry34 x5.xb45.xlp.y y34 10G
+Vy34 y34 0 {vbh}
+Ry35 x5.xb45.xln.y y35 10G
+Vy35 y35 0 {vbh}
+Ry36 x5.xbd5.xlp.y y36 10G
+Vy36 y36 0 {vbh}
+Ry37 x5.xbd5.xln.y y37 10G
+Vy37 y37 0 {vbh}
+Ry38 x5.xadp.y y38 10G
+Vy38 y38 0 {vbh}
+Ry39 x5.xadn.y y39 10G
+Vy39 y39 0 {vbh}
+Ry40 x5.xl54.xlp.y y40 10G
+Vy40 y40 0 {vdd}
+Ry41 x5.xl54.xln.y y41 10G
+Vy41 y41 0 {vdd}
 
 .control
-* A 1 Tohm shunt on every node lets the operating point converge at ff_hot; its conductance
-* is far below every one that matters here
+set nets = ( x1 x2 x3 x4 x5 )
+set ynodes = ( x1.xlp.y x1.xln.y x1.xbd1.xlp.y x1.xbd1.xln.y x1.xb21.xlp.y x1.xb21.xln.y
++ x1.xdac.xbx.y x1.xl12.xlp.y x1.xl12.xln.y x2.xb12.xlp.y x2.xb12.xln.y x2.xb32.xlp.y
++ x2.xb32.xln.y x2.xl21.xlp.y x2.xl21.xln.y x2.xl23.xlp.y x2.xl23.xln.y x3.xb23.xlp.y
++ x3.xb23.xln.y x3.xb43.xlp.y x3.xb43.xln.y x3.xl32.xlp.y x3.xl32.xln.y x3.xl34.xlp.y
++ x3.xl34.xln.y x4.xb34.xlp.y x4.xb34.xln.y x4.xb54.xlp.y x4.xb54.xln.y x4.xl43.xlp.y
++ x4.xl43.xln.y x4.xl45.xlp.y x4.xl45.xln.y x5.xb45.xlp.y x5.xb45.xln.y x5.xbd5.xlp.y
++ x5.xbd5.xln.y x5.xadp.y x5.xadn.y x5.xl54.xlp.y x5.xl54.xln.y )
+
+* TRANSIENT WITH THE PHASES RUNNING
+* Values at the end of each phase of the last cycle, 0.5 ns before the early phase falls, and
+* the same four cycles earlier to show that the network has settled.
+* reltol 2e-4 as in the whole-core decks: the values taken below move by well under 1 mV
+option reltol=2e-4
+let tend = 14*40n
+set tstop = "$&tend"
+tran 0.5n $tstop
+set plot_tr = $curplot
+
+* A 1 Tohm shunt on every node lets the held operating points converge at ff_hot; its
+* conductance is far below every one that matters here. It is set only after the transient,
+* whose first step stopped with "timestep too small" at ff, -40 C with it.
 option rshunt=1e12
-set configs = ( x1p1 x2p1 x3p1 x4p1 x5p1 x1p2 x2p2 x3p2 x4p2 x5p2 )
+let vdd_v = v(vdd)[0]
+let vbh_v = vdd_v + 0.55
+set vddv = "$&vdd_v"
+set vbhv = "$&vbh_v"
+let t_p1 = tend - 40n + 17.8n
+let t_p2 = tend - 40n + 37.8n
 
-* OPERATING POINT CHECK
-op
-set op_bad = 0
-foreach c $configs
-  let outp = v({$c}.op)
-  let outn = v({$c}.on)
-  let sump = v({$c}.sp)
-  let sumn = v({$c}.sn)
-  echo "op_{$c}_outp_v = $&outp"
-  echo "op_{$c}_outn_v = $&outn"
-  echo "op_{$c}_sump_v = $&sump"
-  echo "op_{$c}_sumn_v = $&sumn"
-  if abs(outp - 0.55) > 0.01 or abs(outn - 0.55) > 0.01
-    set op_bad = 1
+set out_dev = 0
+set sum_dev = 0
+set drift = 0
+set tran_diff = 0
+foreach ph 1 2
+  let tm = t_p{$ph}
+  let tlo = tm - 1n
+  let to = tm - 160n
+  let tol = to - 1n
+  foreach n $nets
+    meas tran sp_{$n}_{$ph} avg v({$n}.sp) from=$&tlo to=$&tm
+    meas tran sn_{$n}_{$ph} avg v({$n}.sn) from=$&tlo to=$&tm
+    meas tran op_{$n}_{$ph} avg v({$n}.outp) from=$&tlo to=$&tm
+    meas tran on_{$n}_{$ph} avg v({$n}.outn) from=$&tlo to=$&tm
+    meas tran cmc_{$n}_{$ph} avg v({$n}.cmc) from=$&tlo to=$&tm
+    meas tran spo avg v({$n}.sp) from=$&tol to=$&to
+    meas tran sno avg v({$n}.sn) from=$&tol to=$&to
+    meas tran opo avg v({$n}.outp) from=$&tol to=$&to
+    meas tran ono avg v({$n}.outn) from=$&tol to=$&to
+    let vsp = sp_{$n}_{$ph}
+    let vsn = sn_{$n}_{$ph}
+    let vop = op_{$n}_{$ph}
+    let von = on_{$n}_{$ph}
+    echo "tran_{$n}_p{$ph}_outp_v = $&vop"
+    echo "tran_{$n}_p{$ph}_outn_v = $&von"
+    echo "tran_{$n}_p{$ph}_sump_v = $&vsp"
+    echo "tran_{$n}_p{$ph}_sumn_v = $&vsn"
+    let dev = abs(vop - 0.55)
+    if dev > $out_dev
+      set out_dev = "$&dev"
+    end
+    let dev = abs(von - 0.55)
+    if dev > $out_dev
+      set out_dev = "$&dev"
+    end
+    let dev = abs(vsp - 0.3)
+    if dev > $sum_dev
+      set sum_dev = "$&dev"
+    end
+    let dev = abs(vsn - 0.3)
+    if dev > $sum_dev
+      set sum_dev = "$&dev"
+    end
+    let dev = abs(vsp - spo) + abs(vsn - sno) + abs(vop - opo) + abs(von - ono)
+    if dev > $drift
+      set drift = "$&dev"
+    end
   end
-  if abs(sump - 0.3) > 0.02 or abs(sumn - 0.3) > 0.02
-    set op_bad = 1
-  end
-end
-let cmc_v = v(x1p1.cmc)
-echo "stb_cmc_v = $&cmc_v"
-echo "stb_op_bad = $op_bad"
-
-* DIFFERENTIAL: every configuration at once (differential signals cancel on the shared bias lines)
-foreach c $configs
-  alter @v.{$c}.vtp[acmag] = 1
-  alter @v.{$c}.vtn[acmag] = 1
-  alter @v.{$c}.vtn[acphase] = 180
-end
-ac dec 20 10k 3G
-set plot_dv = $curplot
-foreach c $configs
-  alter @v.{$c}.vtp[acmag] = 0
-  alter @v.{$c}.vtn[acmag] = 0
-  alter @i.{$c}.itp[acmag] = 1
-  alter @i.{$c}.itn[acmag] = 1
-  alter @i.{$c}.itn[acphase] = 180
-end
-ac dec 20 10k 3G
-set plot_di = $curplot
-
-let pm_diff_worst = 1000
-foreach c $configs
-  let tv = -({$plot_dv}.v({$c}.oap) - {$plot_dv}.v({$c}.oan))/({$plot_dv}.v({$c}.op) - {$plot_dv}.v({$c}.on))
-  let iy = {$plot_di}.i(v.{$c}.vtp) - {$plot_di}.i(v.{$c}.vtn)
-  let ti = iy/(2 - iy)
-  let t = (tv*ti - 1)/(tv + ti + 2)
-  let tdb = db(t)
-  let tph = 180/pi*cph(t)
-  let fc = -1
-  meas ac fc when tdb=0
-  let pm = -1000
-  if fc > 0
-    meas ac phc find tph at=fc
-    let phc = phc - 360*floor((phc + 180)/360)
-    let pm = 180 - abs(phc)
-  end
-  let t0 = tdb[0]
-  echo "pm_diff_{$c}_deg = $&pm"
-  echo "fc_diff_{$c}_hz = $&fc"
-  echo "t10k_diff_{$c}_db = $&t0"
-  if pm < pm_diff_worst
-    let pm_diff_worst = pm
+  meas tran vbcm_{$ph} avg v(vbcm) from=$&tlo to=$&tm
+  meas tran vcmo_{$ph} avg v(vcmo) from=$&tlo to=$&tm
+  let k = 1
+  foreach yn $ynodes
+    meas tran y{$&k}_{$ph} avg v($yn) from=$&tlo to=$&tm
+    let k = k + 1
   end
 end
-set pm_diff_out = "$&pm_diff_worst"
 
-* COMMON MODE: one configuration at a time, because the five OTAs on one bias cell couple
-* through the bias lines in common mode and injecting all at once reads a lower margin
-foreach c $configs
-  alter @i.{$c}.itp[acmag] = 0
-  alter @i.{$c}.itn[acmag] = 0
-  alter @v.{$c}.vtn[acphase] = 0
-  alter @i.{$c}.itn[acphase] = 0
-end
+* HELD PHASES
+set pm_diff_out = 1000
 set pm_cm_out = 1000
-foreach c $configs
-  alter @v.{$c}.vtp[acmag] = 1
-  alter @v.{$c}.vtn[acmag] = 1
-  ac dec 20 10k 3G
-  set plot_cv = $curplot
-  alter @v.{$c}.vtp[acmag] = 0
-  alter @v.{$c}.vtn[acmag] = 0
-  alter @i.{$c}.itp[acmag] = 1
-  alter @i.{$c}.itn[acmag] = 1
-  ac dec 20 10k 3G
-  set plot_ci = $curplot
-  alter @i.{$c}.itp[acmag] = 0
-  alter @i.{$c}.itn[acmag] = 0
-  let tv = -({$plot_cv}.v({$c}.oap) + {$plot_cv}.v({$c}.oan))/({$plot_cv}.v({$c}.op) + {$plot_cv}.v({$c}.on))
-  let iy = {$plot_ci}.i(v.{$c}.vtp) + {$plot_ci}.i(v.{$c}.vtn)
-  let ti = iy/(2 - iy)
-  let t = (tv*ti - 1)/(tv + ti + 2)
-  let tdb = db(t)
-  let tph = 180/pi*cph(t)
-  let fc = -1
-  meas ac fc when tdb=0
-  let pm = -1000
-  if fc > 0
-    meas ac phc find tph at=fc
-    let phc = phc - 360*floor((phc + 180)/360)
-    let pm = 180 - abs(phc)
+foreach ph 1 2
+  if $ph = 1
+    alter vp1 dc = $vddv
+    alter vp1e dc = $vddv
+    alter vp2 dc = 0
+    alter vp2e dc = 0
+    alter vp1b dc = $vbhv
+    alter vp1eb dc = $vbhv
+    alter vp2b dc = 0
+    alter vp2eb dc = 0
+  else
+    alter vp1 dc = 0
+    alter vp1e dc = 0
+    alter vp2 dc = $vddv
+    alter vp2e dc = $vddv
+    alter vp1b dc = 0
+    alter vp1eb dc = 0
+    alter vp2b dc = $vbhv
+    alter vp2eb dc = $vbhv
   end
-  let t0 = tdb[0]
-  echo "pm_cm_{$c}_deg = $&pm"
-  echo "fc_cm_{$c}_hz = $&fc"
-  echo "t10k_cm_{$c}_db = $&t0"
-  if pm < $pm_cm_out
-    set pm_cm_out = "$&pm"
+  let j = 1
+  foreach n $nets
+    let scm = 0.5*({$plot_tr}.sp_{$n}_{$ph} + {$plot_tr}.sn_{$n}_{$ph})
+    let ods = {$plot_tr}.op_{$n}_{$ph} - {$plot_tr}.on_{$n}_{$ph}
+    let ocm = 0.5*({$plot_tr}.op_{$n}_{$ph} + {$plot_tr}.on_{$n}_{$ph})
+    let cmcd = {$plot_tr}.cmc_{$n}_{$ph} - ocm - {$plot_tr}.vbcm_{$ph} + {$plot_tr}.vcmo_{$ph}
+    alter vscm{$&j} dc = $&scm
+    alter vods{$&j} dc = $&ods
+    alter vcmcd{$&j} dc = $&cmcd
+    let j = j + 1
+  end
+  let k = 1
+  foreach yn $ynodes
+    let yv = {$plot_tr}.y{$&k}_{$ph}
+    alter vy{$&k} dc = $&yv
+    let k = k + 1
+  end
+
+  * OPERATING POINT CHECK: the held network must sit where the running one did
+  op
+  foreach n $nets
+    let vsp = v({$n}.sp)
+    let vsn = v({$n}.sn)
+    let vop = v({$n}.outp)
+    let von = v({$n}.outn)
+    echo "op_{$n}_p{$ph}_outp_v = $&vop"
+    echo "op_{$n}_p{$ph}_outn_v = $&von"
+    echo "op_{$n}_p{$ph}_sump_v = $&vsp"
+    echo "op_{$n}_p{$ph}_sumn_v = $&vsn"
+    let dev = abs(vop - 0.55)
+    if dev > $out_dev
+      set out_dev = "$&dev"
+    end
+    let dev = abs(von - 0.55)
+    if dev > $out_dev
+      set out_dev = "$&dev"
+    end
+    let dev = abs(vsp - 0.3)
+    if dev > $sum_dev
+      set sum_dev = "$&dev"
+    end
+    let dev = abs(vsn - 0.3)
+    if dev > $sum_dev
+      set sum_dev = "$&dev"
+    end
+    let dev = abs(vop - {$plot_tr}.op_{$n}_{$ph}) + abs(von - {$plot_tr}.on_{$n}_{$ph})
+    let dev = dev + abs(vsp - {$plot_tr}.sp_{$n}_{$ph}) + abs(vsn - {$plot_tr}.sn_{$n}_{$ph})
+    if dev > $tran_diff
+      set tran_diff = "$&dev"
+    end
+  end
+
+  * DIFFERENTIAL: every network at once (differential signals cancel on the shared lines)
+  foreach n $nets
+    alter @v.{$n}.xamp.vtp[acmag] = 1
+    alter @v.{$n}.xamp.vtn[acmag] = 1
+    alter @v.{$n}.xamp.vtn[acphase] = 180
+  end
+  ac dec 20 10k 3G
+  set plot_dv = $curplot
+  foreach n $nets
+    alter @v.{$n}.xamp.vtp[acmag] = 0
+    alter @v.{$n}.xamp.vtn[acmag] = 0
+    alter @i.{$n}.xamp.itp[acmag] = 1
+    alter @i.{$n}.xamp.itn[acmag] = 1
+    alter @i.{$n}.xamp.itn[acphase] = 180
+  end
+  ac dec 20 10k 3G
+  set plot_di = $curplot
+  foreach n $nets
+    alter @i.{$n}.xamp.itp[acmag] = 0
+    alter @i.{$n}.xamp.itn[acmag] = 0
+    alter @v.{$n}.xamp.vtn[acphase] = 0
+    alter @i.{$n}.xamp.itn[acphase] = 0
+  end
+  foreach n $nets
+    let tv = -({$plot_dv}.v({$n}.xamp.oap) - {$plot_dv}.v({$n}.xamp.oan))/({$plot_dv}.v({$n}.outp) - {$plot_dv}.v({$n}.outn))
+    let iy = {$plot_di}.i(v.{$n}.xamp.vtp) - {$plot_di}.i(v.{$n}.xamp.vtn)
+    let ti = iy/(2 - iy)
+    let t = (tv*ti - 1)/(tv + ti + 2)
+    let tdb = db(t)
+    let tph = 180/pi*cph(t)
+    let fc = -1
+    meas ac fc when tdb=0
+    let pm = -1000
+    if fc > 0
+      meas ac phc find tph at=fc
+      let phc = phc - 360*floor((phc + 180)/360)
+      let pm = 180 - abs(phc)
+    end
+    let t0 = tdb[0]
+    echo "pm_diff_{$n}_p{$ph}_deg = $&pm"
+    echo "fc_diff_{$n}_p{$ph}_hz = $&fc"
+    echo "t10k_diff_{$n}_p{$ph}_db = $&t0"
+    if pm < $pm_diff_out
+      set pm_diff_out = "$&pm"
+    end
+  end
+
+  * COMMON MODE: one network at a time, because the five OTAs on one bias cell couple
+  * through the bias lines in common mode
+  foreach n $nets
+    alter @v.{$n}.xamp.vtp[acmag] = 1
+    alter @v.{$n}.xamp.vtn[acmag] = 1
+    ac dec 20 10k 3G
+    set plot_cv = $curplot
+    alter @v.{$n}.xamp.vtp[acmag] = 0
+    alter @v.{$n}.xamp.vtn[acmag] = 0
+    alter @i.{$n}.xamp.itp[acmag] = 1
+    alter @i.{$n}.xamp.itn[acmag] = 1
+    ac dec 20 10k 3G
+    set plot_ci = $curplot
+    alter @i.{$n}.xamp.itp[acmag] = 0
+    alter @i.{$n}.xamp.itn[acmag] = 0
+    let tv = -({$plot_cv}.v({$n}.xamp.oap) + {$plot_cv}.v({$n}.xamp.oan))/({$plot_cv}.v({$n}.outp) + {$plot_cv}.v({$n}.outn))
+    let iy = {$plot_ci}.i(v.{$n}.xamp.vtp) + {$plot_ci}.i(v.{$n}.xamp.vtn)
+    let ti = iy/(2 - iy)
+    let t = (tv*ti - 1)/(tv + ti + 2)
+    let tdb = db(t)
+    let tph = 180/pi*cph(t)
+    let fc = -1
+    meas ac fc when tdb=0
+    let pm = -1000
+    if fc > 0
+      meas ac phc find tph at=fc
+      let phc = phc - 360*floor((phc + 180)/360)
+      let pm = 180 - abs(phc)
+    end
+    let t0 = tdb[0]
+    echo "pm_cm_{$n}_p{$ph}_deg = $&pm"
+    echo "fc_cm_{$n}_p{$ph}_hz = $&fc"
+    echo "t10k_cm_{$n}_p{$ph}_db = $&t0"
+    if pm < $pm_cm_out
+      set pm_cm_out = "$&pm"
+    end
   end
 end
 
-* A wrong operating point voids every margin
-if $op_bad > 0
-  set pm_diff_out = -1
-  set pm_cm_out = -1
-end
+let out_dev_mv = 1000*$out_dev
+let sum_dev_mv = 1000*$sum_dev
+let drift_mv = 1000*$drift
+let tran_diff_mv = 1000*$tran_diff
+echo "op_out_dev_mv = $&out_dev_mv"
+echo "op_sum_dev_mv = $&sum_dev_mv"
+echo "op_tran_diff_mv = $&tran_diff_mv"
+echo "op_drift_mv = $&drift_mv"
 echo "pm_diff_deg = $pm_diff_out"
 echo "pm_cm_deg = $pm_cm_out"
 .endc

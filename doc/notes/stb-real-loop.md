@@ -1,0 +1,87 @@
+# Stability bench on the real loop
+
+The stb bench measures Tian's loop gain of each integrator's OTA in both clock phases,
+differential and common mode, on that integrator's own switched-capacitor network. The worst
+margins are stb.pm_diff_deg and stb.pm_cm_deg.
+
+## The networks
+
+Each of the five networks copies its spice/intN.spice and is built from the same cells: the OTA
+and its CMFB, the feedback capacitors, every scbranch the integrator owns (INT1's input branch
+with its short mux, from sw_boot, sw_n and cap_cmim), the bridging capacitors, the wiring
+estimates and, on INT1, the trimdac cell at code 32, instantiated by name. Each output also
+carries what samples it in the filter:
+
+| network | loads on its output besides its own branches and CMFB |
+|---|---|
+| INT1 | INT2's input branch (c12, samples in p2), INT3's bridge cb13 |
+| INT2 | INT1's branch c21 and INT3's branch c23 (both sample in p1) |
+| INT3 | INT2's c32 and INT4's c34 (p2), bridges cb31 and cb35 |
+| INT4 | INT3's c43 and INT5's c45 (p1) |
+| INT5 | INT4's c54 (p2), bridge cb53, the ADC, the comparator's four input switches (open) |
+
+The ADC is 0.5 pF a side (cap_cmim 18 x 18 um) that meets the output through a sw_boot while
+p1 is high and is reset to vcmo by a sw_n on p2b, so INT5 sees it in p1 only. The other
+integrators' outputs are held at vcmo and their summing nodes at vcmi, the values they hold in
+common mode. The five networks share one bias cell, as in the core.
+
+## Operating point
+
+Held in one phase, the summing nodes, the CMFB control node and the top node of every closed
+bootstrap capacitor touch only capacitors and gates. The bench first runs the five networks for
+14 clocks with the phases running, from the operating point in p1 with the paths below at
+their starting values (summing nodes at vcmi, ideal CMFB), on bench sources with the phase generator's timing (48 % duty, boosted lines at vdd + vcmo). It
+takes each of those nodes at the end of each phase of the last clock, 0.5 ns before the early
+phase falls. The phases are then held as DC levels, and 1 GH paths take:
+
+- each summing node to the transient's summing-node common mode, with the output differential
+  fed back so that the held output differential equals the transient's;
+- cmc to the CMFB's steady state (cmc = output cm - vcmo + vbcm) plus the offset that the
+  transient showed from it;
+- the top node of each closed sw_boot's bootstrap capacitor to its transient value, through
+  10 Gohm in place of 1 GH (with 1 GH the transient's first step stopped with "timestep too
+  small" at ff_hot; 10 Gohm bleeds a bootstrap capacitor by well under 1 mV a phase).
+
+None of these paths acts above 1 kHz. The outputs are set by the OTA and CMFB alone.
+
+The transient starts from the computed operating point and runs without ngspice's rshunt,
+which the held operating points need at ff_hot (1 Tohm on every node), so it is set after the
+transient. A start from .ic values (uic) also ran, but left the summing nodes still moving by
+up to 30 mV over the last four of 14 clocks at ff_hot, against about 2 mV from the operating
+point.
+
+## The check
+
+Three figures, each held by a project row at every corner at -40 and 85 C:
+
+| figure | what it is | row |
+|---|---|---|
+| stb.op_out_dev_mv | largest distance of an output from 0.55 V, in the transient and in the held operating point | <= 10 mV |
+| stb.op_sum_dev_mv | largest distance of a summing node from 0.30 V, in the transient and in the held operating point | <= 20 mV |
+| stb.op_tran_diff_mv | largest sum of output and summing-node differences between the held operating point and the transient, per network | <= 2 mV |
+
+The bench also prints stb.op_drift_mv, the largest change of a network's output and summing
+nodes over the last four clocks, to show that 14 clocks are enough. The margins are printed
+whatever the check reads, so a wrong operating point fails its own row and a loop fault fails a
+margin.
+
+The check fails when it should. With the first trim DAC the transient puts INT1's summing nodes
+23 to 24 mV below vcmi (doc/notes/stb-int1-summing-cm.md), and stb_op_inputs is missed at every
+corner run. A whole-core tone run at tt had read 21.8 mV at code 32, so the bench's value does
+not come from its own construction. In a scratch copy (not committed), a vcmo source of
+0.565 V gave op_out_dev_mv above 10 mV, and a summing-node path aimed 25 mV off the transient's
+value gave op_tran_diff_mv above 2 mV.
+
+## Limits of this bench
+
+- The neighbours of each network are held at the references, so their own loops do not appear
+  in its loop gain. At the crossovers (130 to 240 MHz) a neighbour's summing node is no longer
+  a good virtual ground, so a bridging capacitor's far end is not quite at AC ground.
+- The phases of the transient are bench sources with the phase generator's timing, not the
+  phasegen cell. Their boosted level is the bootstrap's target, vdd + vcmo, above the cell's
+  level under full load at ss_cold (about 1.46 V at 1.08 V). A higher gate drive lowers the
+  on-resistance of the vcmo-side switches in series with the output loads, which reads a
+  slightly lower margin, not a higher one.
+- The bootstrap nodes are listed by instance path. A cell that brings new sw_boot instances (the
+  common-mode-free trim DAC) needs its closed switches added to the list, or their gates float
+  in the held operating point.

@@ -39,17 +39,33 @@ passives). Short benches also run each corner at -40 and 85 C; their column give
 | common-mode start-up (startup.cm_settle_us) | <= 5 us | 0.09 | 0.07 | 0.09 | startup, schematic |
 | switch settling (switch.settle_pct) | <= 0.1 % | 0.0068 | 0.0064 | 0.0070 | switch, schematic |
 | switch oxide (switch.vgs_peak_v, project row) | <= 1.55 V | 1.37 | 1.27 | 1.47 | switch, schematic |
-| differential phase margin (stb.pm_diff_deg) | >= 55 deg | 76.0 | 75.4 | 73.7 | stb, schematic |
-| common-mode phase margin (stb.pm_cm_deg) | >= 45 deg | 57.2 | 58.3 | 53.8 | stb, schematic |
+| differential phase margin (stb.pm_diff_deg) | >= 55 deg | 82.1 | 79.8 | 81.2 | stb, schematic |
+| common-mode phase margin (stb.pm_cm_deg) | >= 45 deg | 61.8 | 62.6 | 59.1 | stb, schematic |
+| stb outputs from 0.55 V (stb.op_out_dev_mv, project row) | <= 10 mV | 3.97 | 8.06 | 5.76 | stb, schematic |
+| stb summing nodes from 0.30 V (stb.op_sum_dev_mv, project row) | <= 20 mV | 25.0 (missed) | 23.9 (missed) | 26.1 (missed) | stb, schematic; INT1 with the first trim DAC, on signoff/pending |
+| stb held point against its transient (stb.op_tran_diff_mv, project row) | <= 2 mV | 1.00 | 1.12 | 0.91 | stb, schematic |
 | comparator polarity (comp.comp_polarity_errors, project row) | 0 cases | 0 | 0 | 0 | comp, schematic |
 | offset after calibration, cycles, model agreement | see signoff/pending | - | - | - | model, not built yet |
 
-Power at ss_cold and ff_hot is printed by the same bench; its row holds at tt only. The OTA on
-its own (benches/ota.sp, run outside signoff with the same netlists, 2 pF a side, tt): 65.2 dB
-DC gain, 234 MHz GBW, 61.8 deg phase margin at unity feedback, 1.25 mA with its share of the
-bias; at ff and -40 C its open-loop phase margin is 54.6 deg, under the 55 deg budget, while the
-integrators' own loops in stb keep at least 73.7 deg. The comparator resolves a 2 mV input in
-0.65 ns at tt and 1.0 ns at ss_cold (comp bench).
+Power at ss_cold and ff_hot is printed by the same bench; its row holds at tt only. The
+whole-core rows (tone, stopband, top, startup) were run before the OTA's compensation moved to
+CC 16 x 16 um and RZ l = 4.6 um (doc/notes/ota-phase-margin-ff-cold.md) and have not been run
+again since. The OTA on its own (benches/ota.sp, run outside signoff with the same netlists,
+2 pF a side, unity feedback for the margin):
+
+| ota bench | DC gain (dB) | GBW (MHz) | phase margin (deg) | current with its bias share (mA) |
+|---|---|---|---|---|
+| tt, 1.2 V, 27 C | 65.2 | 232.5 | 65.7 | 1.25 |
+| tt, -40 C | 67.9 | 269.8 | 61.1 | 1.01 |
+| tt, 85 C | 62.4 | 204.5 | 67.3 | 1.43 |
+| ss, 1.08 V, -40 C | 68.0 | 210.5 | 61.3 | 0.66 |
+| ss, 1.08 V, 85 C | 62.5 | 167.7 | 68.4 | 1.01 |
+| ff, 1.32 V, -40 C | 68.2 | 328.6 | 58.0 | 1.38 |
+| ff, 1.32 V, 85 C | 61.7 | 243.2 | 63.9 | 1.85 |
+
+The GBW at ss, 85 C (167.7 MHz) is under the plan's 200 MHz, and the current at ff, 85 C is
+over its 1.6 mA, which the plan sets at tt. The comparator resolves a 2 mV input in 0.65 ns at
+tt and 1.0 ns at ss_cold (comp bench).
 
 Only `SIGNOFF PASS` from `signoff run` is signed off. The configuration ends SIGNOFF OPEN
 while anything stands on [signoff/pending](signoff/pending), which lists every row not met
@@ -141,7 +157,7 @@ bilinear one divided by cos(pi f / fs): 0.3 dB less rejection at 2.125 MHz.
 | top | benches/top.sp | whole core and ullscf_cal (d_cosim, Icarus) from en rising, a 200 kHz tone on the inputs, to decision 3 |
 | startup | benches/startup.sp | whole core, supply, references and bias ramped over 1 us, clock running |
 | switch | benches/switch.sp | the largest sampling branch with its real phases, 0.8 V differential step |
-| stb | benches/stb.sp | Tian's loop gain of all five integrators in both phases, differential and common mode |
+| stb | benches/stb.sp | Tian's loop gain of all five integrators in both phases, differential and common mode, each on its own network of real cells (branches, trim DAC, ADC on INT5 in p1), held at the operating point of a 14-clock transient of that network, which is checked (doc/notes/stb-real-loop.md) |
 | comp | benches/comp.sp | swap network and strongarm, +-2 mV at swap 0 and 1 |
 | ota | benches/ota.sp | one OTA in open loop with its CMFB, 2 pF a side |
 
@@ -157,6 +173,12 @@ machine's eight cores, tone (16 us) took 30 to 34 minutes a corner, stopband (12
 whole-core run that we aimed at, and the whole of CI takes over an hour on eight cores
 against the 40 minutes we aimed at (signoff/pending lists both). The core has 514 MOS; the
 decks run gear at reltol 2e-4 with a 0.5 ns step ceiling (doc/notes/core-run-cost.md).
+
+The stb bench runs a 14-clock (560 ns) transient of its five networks and then 24 AC sweeps,
+each with its own operating point. With `signoff sim` running both temperatures of a corner
+side by side, on a machine shared with other runs, a corner took 2.9 min (tt), 3.4 min
+(ss_cold) and 3.6 min (ff_hot), 5.5 to 6.5 CPU-minutes; the first stb, on ideal capacitors,
+took under 1 min a corner. The planted Miller fault runs it again at every corner.
 
 ## Tests
 

@@ -1,10 +1,10 @@
-# INT1's summing nodes sit 23 to 24 mV below vcmi
+# INT1's summing nodes sit 22 to 26 mV below vcmi
 
 The stability bench on the real loop takes each summing node from a transient of its
-integrator's own network. INT1's read 0.276 V at the end of p1 and 0.278 V at the end of p2 at
-tt (-40 C), and 0.276 to 0.279 V at ss_cold: 21 to 24 mV below vcmi, outside the 0.30 +- 0.02 V
-window that the bench's operating-point check (project row stb_op_inputs) holds. The other four
-integrators stay within 12 mV.
+integrator's own network. INT1's read 0.275 to 0.278 V at tt, 0.276 to 0.278 V at ss_cold and
+0.274 to 0.275 V (end of p1) at ff_hot, at -40 and 85 C: 22 to 26 mV below vcmi, outside the
+0.30 +- 0.02 V window that the bench's operating-point check (project row stb_op_inputs) holds.
+The other four integrators stayed within 12 mV at tt and ss_cold.
 
 Cause: the first trim DAC. At code 32 its switched units and its fixed 32-unit reference both
 pull charge of the same sign onto INT1's summing nodes every p2, so their common mode falls

@@ -66,11 +66,21 @@ whatever the check reads, so a wrong operating point fails its own row and a loo
 margin.
 
 The check fails when it should. With the first trim DAC the transient puts INT1's summing nodes
-23 to 24 mV below vcmi (doc/notes/stb-int1-summing-cm.md), and stb_op_inputs is missed at every
+22 to 26 mV below vcmi (doc/notes/stb-int1-summing-cm.md), and stb_op_inputs is missed at every
 corner run. A whole-core tone run at tt had read 21.8 mV at code 32, so the bench's value does
 not come from its own construction. In a scratch copy (not committed), a vcmo source of
 0.565 V gave op_out_dev_mv above 10 mV, and a summing-node path aimed 25 mV off the transient's
 value gave op_tran_diff_mv above 2 mV.
+
+## Cross-checks
+
+- INT4 in p2 holds with nothing on its summing nodes but off switches, so its feedback factor is
+  about cf4 / (cf4 + 0.1 pF of gate and wiring), near 0.8. With the OTA bench's 232 MHz GBW that
+  puts the crossover near 190 MHz; the bench reads 196 MHz (tt, -40 C).
+- The first stb, on ideal capacitors and the OTA before its compensation change, read 76.0 deg
+  differential at tt. The change alone adds 3.9 deg in the OTA bench, and the switch resistance
+  in series with each switched load adds a little lead, so the 82.1 deg read here is in line.
+- INT1's summing-node common mode agrees with a whole-core tone run (above).
 
 ## Limits of this bench
 

@@ -68,9 +68,25 @@ margin.
 The check fails when it should. With the first trim DAC the transient puts INT1's summing nodes
 22 to 26 mV below vcmi (doc/notes/stb-int1-summing-cm.md), and stb_op_inputs is missed at every
 corner run. A whole-core tone run at tt had read 21.8 mV at code 32, so the bench's value does
-not come from its own construction. In a scratch copy (not committed), a vcmo source of
-0.565 V gave op_out_dev_mv above 10 mV, and a summing-node path aimed 25 mV off the transient's
-value gave op_tran_diff_mv above 2 mV.
+not come from its own construction. In a scratch copy (not committed), at tt and -40 C, a vcmo
+source of 0.565 V together with summing-node paths aimed 25 mV above the transient's values
+gave op_out_dev_mv = 20.8 (row at most 10), op_sum_dev_mv = 33.1 and op_tran_diff_mv = 51.7
+(row at most 2), with the margins unchanged (82.1 and 61.7 deg).
+
+## The planted Miller fault
+
+With CC1 cut to 5.1 x 5.1 um (tests/faults/ota_miller_cut.patch), `signoff run --only faults
+-j 2` ran stb at every corner and temperature in 1151 s and failed stability_diff on figures,
+with no run voided:
+
+| corner | pm_diff_deg at -40 C | at 85 C | pm_cm_deg at -40 C | at 85 C |
+|---|---|---|---|---|
+| tt | 11.1 | 14.6 | 9.9 | 2.5 |
+| ss_cold | 4.4 | 9.3 | 7.7 | 7.5 |
+| ff_hot | 9.2 | 7.0 | 4.8 | 0.3 |
+
+At -40 C the faulted networks ring in the transient (op_drift_mv about 615 mV), and
+op_sum_dev_mv reads 98 to 155 mV, so the check flags the operating point as well.
 
 ## Cross-checks
 

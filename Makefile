@@ -6,7 +6,7 @@ NETLISTS := $(CELLS:%=build/%.spice)
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all netlists logic ladder filter test check pending clean
+.PHONY: all netlists logic ladder layout filter test check pending clean
 
 all: filter
 
@@ -24,6 +24,26 @@ build/ullscf_cal_cosim.vvp: rtl/ullscf_cal.sv rtl/ullscf_cal_cosim.sv
 ladder:
 	$(PYTHON) tools/ladder.py
 
+# int1 drawn by Magic; the GDS gets the rppd marks that Magic leaves out
+MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+layout: build/layout/int1.gds
+
+build/layout/int1.gds: layout/int1.tcl layout/int1_gds.py
+	@mkdir -p build/layout
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/int1.tcl </dev/null >build/layout/int1_magic.log 2>&1
+	klayout -zz -r layout/int1_gds.py -rd src=build/layout/int1_magic.gds -rd dst=$@
+
+# The cells inside int1 without their estimated wire loads, for int1's LVS
+DRAWN := ota cmfb sw_n sw_boot
+layout: $(DRAWN:%=build/drawn/%.spice)
+
+build/drawn/%.spice: build/%.spice
+	@mkdir -p build/drawn
+	grep -v ' cparasitic ' $< >$@
+
+doc/int1_layout.png: build/layout/int1.gds layout/int1_png.py
+	klayout -zz -r layout/int1_png.py -rd gds=$< -rd png=$@
+
 # The whole core with a 0.8 Vppd 200 kHz tone at typical
 filter: netlists logic
 	signoff sim signoff/ullscf.toml tone --corner tt
@@ -36,7 +56,7 @@ build/cal_check.vvp: rtl/ullscf_cal.sv tests/logic/cal_check.sv
 	@mkdir -p build
 	iverilog -g2012 -o $@ $^
 
-check: test
+check: test layout
 	@status=0; for config in $(CONFIGS); do echo "== signoff run $$config"; \
 	    signoff run $$config || status=1; done; \
 	echo "== signoff/pending"; cat signoff/pending; exit $$status

@@ -11,14 +11,12 @@ set boot_c 10000          ;# sw_boot bootstrap capacitor
 
 # ---- LADDER UNITS (spice/ladder_caps.spice, units a side) ----
 set unit 3000             ;# ladder unit side
-set dac_unit 1600         ;# trim DAC unit side, INT1's input capacitor
+set n_cin1 29
 set n_cf1 127
 set n_c21 37
 set n_cd1 26
 set n_cb31 12
-set n_cin1 100
 set rows 12               ;# ladder units a column
-set dac_rows 10
 
 # ---- DRAWING ----
 proc um {v} { format %.3fum [expr {$v / 1000.0}] }
@@ -273,7 +271,8 @@ group p vdd [list [fet 56000 500 4 tail vbp vdd] [pair 10000 300 4 t1 t2 cmg cmg
     [fet 32000 500 4 x1 vcasp t1] [fet 32000 500 4 x2 vcasp t2] \
     [fet 5000 300 2 tm cmg vdd] [fet 16000 500 2 cmg vcasp tm] \
     [pair 160000 150 10 outp outn vbp vbp vdd]]
-group p tail [list [pair 48000 500 8 f1 f2 sp sn tail]]
+set inpair [pair 48000 500 8 f1 f2 sp sn tail]   ;# MP1 on sp, MP2 on sn
+group p tail [list $inpair]
 group n vss [list [pair 80000 1000 8 f1 f2 vbn vbn vss] [fet 40000 500 4 x1 vcasn f1] \
     [fet 40000 500 4 x2 vcasn f2] [fet 6000 1000 2 cm1 cmc vss] [fet 10000 500 2 cmg vcasn cm1] \
     [pair 85000 200 10 outp outn x1 x2 vss]]
@@ -289,12 +288,22 @@ set rowright $x
 
 # ---- CHANNEL ----
 # One metal3 track a net, above the devices; metal2 stubs rise to it from the devices
-# and metal4 stubs fall to it from the capacitors.
+# and metal4 stubs fall to it from the capacitors. Phases and bootstrap nodes lie at the
+# bottom, away from the signal pairs; each pair has grounded shield tracks (-) on both
+# sides, so that both of its nets see the same neighbours.
 set ports {vdd vss inp inn short_in outp outn v2p v2n v3p v3n sp sn vcmo vcmi
     p1 p1e p2 p2e p1b p1eb p2b p2eb vbp vcasp vcasn vbn vbcm}
-set tracks {}
-foreach p $pins { if {[lindex $p 0] ni $tracks} { lappend tracks [lindex $p 0] } }
-foreach n $ports { if {$n ni $tracks} { lappend tracks $n } }
+set boots {}
+foreach i {xlp xln xmp xmn xdlp xdln xelp xeln} {
+    foreach n {phb g x p y} { lappend boots $i.$n }
+}
+set tracks [concat {p1n pin psh short_in p1 p1e p1eb p1b p2 p2e p2b p2eb} $boots {
+    - vdd vbp vcasp vcasn vbn vbcm vcmo vcmi cmc tail cmg tm cm1 - vss -
+    inp inn - lp ln - rp rn - dlp dln - drp drn - elp eln - erp ern - v2p v2n - v3p v3n -
+    x1 x2 - f1 f2 - t1 t2 - z1 z2 - a1 a2 - b1 b2 - sp sn - outp outn -}]
+foreach p $pins {
+    if {[lindex $p 0] ni $tracks} { error "net [lindex $p 0] has no track" }
+}
 set ch0 [expr {$rowtop + 1500}]
 set capbase [expr {$ch0 + [llength $tracks] * 500 + 3500}]
 
@@ -305,21 +314,9 @@ set cx 0
 # bootstrap capacitors of the input mux
 foreach b $mux { column $boot_c 1 [lindex $b 0].y [lindex $b 0].x 0 }
 
-# INT1 input capacitor, trim DAC units: sides interleaved P N P N ... N P, dummies at the ends
-column $dac_unit $dac_rows vss vss
-set k 0
-foreach c [columns $dac_unit $n_cin1 $dac_rows rp lp] {
-    lassign $c s n
-    if {$k % 2} { set order {rn ln rp lp} } else { set order {rp lp rn ln} }
-    column $s $n [lindex $order 0] [lindex $order 1]
-    column $s $n [lindex $order 2] [lindex $order 3]
-    incr k
-}
-column $dac_unit $dac_rows vss vss
-
 foreach i {xdlp xdln xelp xeln} { column $boot_c 1 $i.y $i.x 0 }
 
-# Ladder capacitors: one side's columns in the order below, each column placed for
+# Ladder capacitors and INT1's input: one side's columns in the order below, each column placed for
 # both sides, P N or N P by turns, so that both sides share a centroid.
 proc split {n r} {
     set c [expr {($n + $r - 1) / $r}]
@@ -331,8 +328,10 @@ set cf [split $n_cf1 $rows]
 set c21 [split $n_c21 $rows]
 set cd [split $n_cd1 $rows]
 set cb [split $n_cb31 $rows]
-set order {cf c21 cf cd cf cf c21 cf cd cb cf cf cf c21 cf cd cf c21 cf}
-set nets {cf {sn outp sp outn} c21 {erp elp ern eln} cd {drp dlp drn dln} cb {sp v3p sn v3n}}
+set ci [split $n_cin1 $rows]
+set order {cf c21 ci cf cd cf cf c21 cf ci cd cb cf c21 cf cf cd ci cf cf c21 cf}
+set nets {cf {sn outp sp outn} c21 {erp elp ern eln} cd {drp dlp drn dln} cb {sp v3p sn v3n}
+    ci {rp lp rn ln}}
 set k 0
 column $unit $rows vss vss
 foreach name $order {
@@ -357,23 +356,46 @@ column $cmfb_cs 1 b1 a1 0
 column $cmfb_cs 1 b2 a2 0
 
 # ---- WIRING ----
+proc track {n} { expr {$::ch0 + [lsearch -exact $::tracks $n] * 500} }
 foreach n $tracks { set span($n) {} }
 foreach p $pins {
     lassign $p n x y
-    set ty [expr {$ch0 + [lsearch -exact $tracks $n] * 500}]
+    set ty [track $n]
     rect m2 [expr {$x - 100}] $y [expr {$x + 100}] [expr {$ty + 150}]
     sq via2 $x $ty 100
     lappend span($n) $x
 }
 foreach p $cpins {
     lassign $p n x y
-    set ty [expr {$ch0 + [lsearch -exact $tracks $n] * 500}]
+    set ty [track $n]
     rect m4 [expr {$x - 100}] [expr {$ty - 150}] [expr {$x + 100}] $y
     sq via3 $x $ty 100
     lappend span($n) $x
 }
+
+# shields: full length, tied to vss by a metal4 strap at the left end
+set xs {}
+foreach n $tracks { lappend xs {*}$span($n) }
+set xs [lsort -integer $xs]
+set xl [expr {[lindex $xs 0] - 1500}]
+set xr [expr {max($rowright, $cx)}]
+set y1 [track vss]
+set y2 $y1
+for {set k 0} {$k < [llength $tracks]} {incr k} {
+    if {[lindex $tracks $k] ne "-"} { continue }
+    set ty [expr {$ch0 + $k * 500}]
+    rect m3 [expr {$xl - 250}] [expr {$ty - 100}] $xr [expr {$ty + 100}]
+    sq via3 $xl $ty 100
+    set y1 [expr {min($y1, $ty)}]
+    set y2 [expr {max($y2, $ty)}]
+}
+rect m4 [expr {$xl - 100}] [expr {$y1 - 150}] [expr {$xl + 100}] [expr {$y2 + 150}]
+sq via3 $xl [track vss] 100
+lappend span(vss) $xl
+
 foreach n $tracks {
-    set ty [expr {$ch0 + [lsearch -exact $tracks $n] * 500}]
+    if {$n eq "-"} { continue }
+    set ty [track $n]
     set xs [lsort -integer $span($n)]
     if {![llength $xs]} { set xs {-2000} }
     set x2 [expr {max([lindex $xs end], [lindex $xs 0] + 500)}]
@@ -381,15 +403,15 @@ foreach n $tracks {
 }
 
 # ---- PORTS ----
-set order 0
+set portnum 0
 foreach n $ports {
-    set ty [expr {$ch0 + [lsearch -exact $tracks $n] * 500}]
+    set ty [track $n]
     set xs [lsort -integer $span($n)]
     if {![llength $xs]} { set xs {-2000} }
     set x [expr {[lindex $xs 0] - 150}]
     box [um [expr {$x - 100}]] [um [expr {$ty - 100}]] [um [expr {$x + 100}]] [um [expr {$ty + 100}]]
     label $n FreeSans 0.1 0 0 0 c metal3
-    port make [incr order]
+    port make [incr portnum]
 }
 
 select top cell

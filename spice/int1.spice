@@ -1,6 +1,6 @@
 * First integrator: input short mux, termination, trim DAC input; transfers in p2
-* Its capacitors are whole units, as drawn in layout/int1.tcl: ladder units of 3 um (14 fF)
-* and trim DAC units of 1.6 um for the input; counts from spice/ladder_table.json.
+* Its capacitors are whole ladder units of 3 um (14 fF), as drawn in layout/int1.tcl; the
+* counts are those of spice/ladder_table.json.
 * It is drawn, so it carries no estimated wire loads: its extraction stands in for them.
 
 .subckt int1 vdd vss inp inn short_in outp outn v2p v2n v3p v3n sp sn vcmo vcmi
@@ -27,8 +27,8 @@ xtp lp vcmi p2 vss sw_n
 xtn ln vcmi p2 vss sw_n
 xsp rp sn p2 vss sw_n
 xsn rn sp p2 vss sw_n
-xcip rp lp cap_cmim w=1.6u l=1.6u m=100        $ cin1, trim DAC units
-xcin rn ln cap_cmim w=1.6u l=1.6u m=100
+xcip rp lp cap_cmim w=3u l=3u m=29            $ cin1
+xcin rn ln cap_cmim w=3u l=3u m=29
 
 * DAMPING BRANCH (spice/scbranch.spice, outputs onto the summing nodes)
 xdlp vdd vss p1 outp dlp sw_boot

@@ -233,7 +233,12 @@ def unit_cap(side_um, caps):
 
 
 def quantise(table, spec):
-    """Each capacitor in whole ladder units; INT1's input in trim DAC units."""
+    """Each capacitor in whole ladder units, INT1's input too.
+
+    INT1's input is scaled to input_units trim DAC units and then rounded to ladder units:
+    drawn in DAC units, its fringe to the bottom plate (about 0.37 fF a unit of either size
+    in Magic's extraction) added 9 % against 2.6 % on the ladder units around it.
+    """
     caps = spec["caps"]
     unit = unit_cap(caps["unit_um"], caps)
     dac = unit_cap(caps["dac_unit_um"], caps)
@@ -242,7 +247,7 @@ def quantise(table, spec):
         row["branches_q"] = []
         for src, c, sign in row["branches"]:
             if name == "v1" and src == "vin":
-                q = spec["scaling"]["input_units"] * dac
+                q = max(1, round(spec["scaling"]["input_units"] * dac / unit)) * unit
             else:
                 q = max(1, round(c / unit)) * unit
             row["branches_q"].append([src, q, sign])
@@ -338,6 +343,7 @@ def write_outputs(table, alpha, spec, proto):
         "swing_scale": alpha,
         "integrators": table,
         "caps": names,
+        "units": {name: round(value / unit_cap(caps["unit_um"], caps)) for name, value in names.items()},
         "loads": ld,
     }
     (ROOT / "spice" / "ladder_table.json").write_text(json.dumps(data, indent=1) + "\n")

@@ -33,19 +33,20 @@ build/layout/int1.gds: layout/int1.tcl layout/int1_gds.py
 	magic -dnull -noconsole -rcfile $(MAGICRC) layout/int1.tcl </dev/null >build/layout/int1_magic.log 2>&1
 	klayout -zz -r layout/int1_gds.py -rd src=build/layout/int1_magic.gds -rd dst=$@
 
-# The cells inside int1 without their estimated wire loads, for int1's LVS
+# int1's schematic for its LVS: its netlist and those of its cells, without their
+# estimated wire loads, which the extraction replaces
 DRAWN := ota cmfb sw_n sw_boot
-layout: $(DRAWN:%=build/drawn/%.spice)
+layout: build/drawn/int1.spice
 
-build/drawn/%.spice: build/%.spice
+build/drawn/int1.spice: spice/int1.spice $(DRAWN:%=build/%.spice)
 	@mkdir -p build/drawn
-	grep -v ' cparasitic ' $< >$@
+	cat $^ | grep -v ' cparasitic ' >$@
 
 doc/int1_layout.png: build/layout/int1.gds layout/int1_png.py
 	klayout -zz -r layout/int1_png.py -rd gds=$< -rd png=$@
 
 # The whole core with a 0.8 Vppd 200 kHz tone at typical
-filter: netlists logic
+filter: netlists logic layout
 	signoff sim signoff/ullscf.toml tone --corner tt
 
 test: netlists logic build/cal_check.vvp

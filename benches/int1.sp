@@ -5,8 +5,14 @@ INT1 alone with its real phases: DC gain of the damped integrator, +-0.2 V diffe
 * p1 over the change of the input, so offsets drop out. The run starts from zero with the
 * supply ramped, because the phase generator's operating point does not converge at -40 C.
 
+* Around INT1, the schematic netlists of the phase generator, the bias and, for the load,
+* INT2's input branch
 .include ../spice/ladder_caps.spice
 .include ../spice/scbranch.spice
+.include ../build/phasegen.spice
+.include ../build/bias.spice
+.include ../build/sw_boot.spice
+.include ../build/sw_n.spice
 
 * SUPPLY, CLOCK, REFERENCES AND BIAS
 Vdd vdd 0 pwl(0 0 2n {vdd})

@@ -51,6 +51,24 @@ bias; at ff and -40 C its open-loop phase margin is 54.6 deg, under the 55 deg b
 integrators' own loops in stb keep at least 73.7 deg. The comparator resolves a 2 mV input in
 0.65 ns at tt and 1.0 ns at ss_cold (comp bench).
 
+INT1 is drawn (layout/int1.tcl, doc/notes/int1-layout.md), and `signoff/ullscf.toml` now
+simulates its C-only extraction in every bench that holds it. The whole-core figures above
+were taken before that, with INT1 from its schematic; they have not been run again on the
+extraction yet. `signoff run signoff/int1.toml` (SIGNOFF PASS, 9.6 min on two cores, 14.4
+CPU-minutes) gives:
+
+| row (figure) | limit | tt | ss_cold | ff_hot | bench, netlist |
+|---|---|---|---|---|---|
+| INT1 DC gain (int1.dc_gain, project row) | 1.0931 to 1.1377 | 1.1100 | 1.1089 | 1.1083 | int1, extracted int1 |
+| DRC, kit's KLayout deck | 0 errors | 0 | | | layout/int1.tcl |
+| LVS, Magic and netgen | match | match | | | layout/int1.tcl |
+
+The row's centre is cin1/cd1 = 29/26 = 1.1154 from the ladder table; the output offset in
+the same runs is -2.2 to -2.5 mV. The planted crossed input-pair finger
+(tests/faults/int1_crossed_finger.patch) fails lvs.
+
+![int1 layout](doc/int1_layout.png)
+
 Only `SIGNOFF PASS` from `signoff run` is signed off. The configuration ends SIGNOFF OPEN
 while anything stands on [signoff/pending](signoff/pending), which lists every row not met
 and every part of the specification not built yet.
@@ -58,7 +76,7 @@ and every part of the specification not built yet.
 ## Getting started
 
 The project needs, on the machine: `signoff` (the sign-off command, required), ngspice 45
-with the XSPICE code models, xschem, Icarus Verilog, GNU make, Python 3.11 with pip, and the
+with the XSPICE code models, xschem, Magic, KLayout, Icarus Verilog, GNU make, Python 3.11 with pip, and the
 IHP SG13G2 kit under `$PDK_ROOT/ihp-sg13g2`. `.ci/run` installs the Python packages of
 `requirements.txt` (NumPy, SciPy, pytest) and checks the rest.
 
@@ -84,6 +102,7 @@ deck, log and figures are left in `build/signoff/ullscf.sim.tone/`. `make check`
 | strongarm | xschem leaf | cells/strongarm.sch | StrongARM latch with an output SR latch |
 | scbranch | SPICE | spice/scbranch.spice | one switched-capacitor branch, both sides |
 | int1..int5 | SPICE | spice/int1.spice .. int5.spice | one integrator each; int1 holds the input short mux and the DAC input |
+| int1 layout | Magic Tcl | layout/int1.tcl | int1 drawn: OTA, CMFB, switches, logic, unit capacitor array (doc/notes/int1-layout.md) |
 | ullscf_core | SPICE | spice/ullscf_core.spice | phasegen, bias, five integrators, trimdac, comparator with its input swap, decoupling |
 | ullscf_cal | SystemVerilog | rtl/ullscf_cal.sv | calibration sequencer: short, two SAR searches, average |
 
@@ -126,8 +145,9 @@ C4 + 1/(4 L4) (the bilinear-LDI ladder of Lee and Chang, "Switched-capacitor fil
 the LDI and bilinear transforms", as used in "Design of a Switched-Capacitor Filter for a
 Mobile Telephone Receiver", section III). The integrators' low-voltage sampling follows "A
 1.2-V Wide-Band SC Filter for Wireless Communication Transceivers". It scales every
-internal output to the input's peak swing and quantises each capacitor to whole 14 fF
-cap_cmim units, INT1's input to 100 trim DAC units. The capacitor table it writes,
+internal output to the input's peak swing, scales INT1's input to 100 trim DAC units (1.25 mV
+a code at the output) and quantises each capacitor to whole 14 fF cap_cmim units, INT1's
+input too (29 units, doc/notes/int1-input-cap-fringe.md). The capacitor table it writes,
 `spice/ladder_caps.spice` and `spice/ladder_table.json`, is generated and committed; `make
 ladder` writes it again. The single input branch samples once a clock, so the response is the
 bilinear one divided by cos(pi f / fs): 0.3 dB less rejection at 2.125 MHz.
@@ -140,6 +160,7 @@ bilinear one divided by cos(pi f / fs): 0.3 dB less rejection at 2.125 MHz.
 | stopband | benches/stopband.sp | whole core, 0.1 Vppd at each of 200 kHz, 1.25, 2.125 and 3 MHz, 4 us to settle and 200 clocks |
 | top | benches/top.sp | whole core and ullscf_cal (d_cosim, Icarus) from en rising, a 200 kHz tone on the inputs, to decision 3 |
 | startup | benches/startup.sp | whole core, supply, references and bias ramped over 1 us, clock running |
+| int1 | benches/int1.sp | int1 alone with its real phases and its next stage's load, +-0.2 V differential DC input, 64 clocks |
 | switch | benches/switch.sp | the largest sampling branch with its real phases, 0.8 V differential step |
 | stb | benches/stb.sp | Tian's loop gain of all five integrators in both phases, differential and common mode |
 | comp | benches/comp.sp | swap network and strongarm, +-2 mV at swap 0 and 1 |
@@ -164,4 +185,6 @@ decks run gear at reltol 2e-4 with a 0.5 ns step ceiling (doc/notes/core-run-cos
 scipy.signal.ellip at 51 frequencies within 0.05 dB, a one-phase table that must fail, the
 quantised table against the specification's masks, a stale or garbled input) and
 `tests/test_spectrum.py` (four tones at N = 375 within 0.05 dB, tones in both orders, a known
-THD, a factor of 2, the droop's sign, sampling in p1, bad waveforms that must fail).
+THD, a factor of 2, the droop's sign, sampling in p1, bad waveforms that must fail) and
+`tests/test_int1_units.py` (int1's unit counts in its netlist and its layout script against the
+ladder table, a changed count that must fail).

@@ -5,10 +5,10 @@ ota.sch (XCW1 to XCW4), cmfb.sch (XCW1) and in int1's own netlist counts as one.
 dropped its wire loads, since its extraction stands in for them. The leaf schematics keep
 theirs, because INT2 to INT5 are still simulated from them.
 
-Fix: `make layout` writes `build/drawn/CELL.spice` for ota, cmfb, sw_n and sw_boot, the xschem
-netlists without their cparasitic lines, and `signoff/int1.toml` takes those as the schematics
-of int1's cells. `signoff/ullscf.toml` keeps the netlists with wire loads; its extraction of
-int1 matched without them.
+Fix: `make layout` writes `build/drawn/int1.spice`, int1's netlist followed by the xschem
+netlists of ota, cmfb, sw_n and sw_boot, without their cparasitic lines, and
+`signoff/int1.toml` takes it as int1's schematic. `signoff/ullscf.toml` keeps the netlists with
+wire loads for INT2 to INT5; its extraction of int1 matched with them.
 
 Magic also writes an rppd without its EXTBlock (111/0), so KLayout and Magic's GDS reader did
 not see the OTA's two zero resistors as devices. `layout/int1_gds.py` adds EXTBlock over each

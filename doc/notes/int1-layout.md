@@ -60,7 +60,11 @@ each, and 180 fF of each output is to the vss shields and the substrate.
 ## Not done in this first cut
 
 - The OTA's loops (stb bench) are not run with the extracted loads; the stb bench still
-  builds its own integrator from the schematic.
+  builds its own integrator from the schematic. As an estimate we ran it once, outside CI,
+  with INT1's output load raised by 480 fF and its summing-node capacitance by 290 fF a side
+  (the extracted wiring, lumped to ground): INT1's worst differential phase margin fell to
+  69.4 deg and its common-mode one to 50.5 deg (ff_hot, -40 C; limits 55 and 45 deg), and
+  to 70.1 and 54.6 deg at ss_cold, -40 C.
 - The row is long and the channel holds every net. A second row, or the capacitor
   array placed beside the OTA, would shorten the output and summing-node tracks.
 - No dummy capacitor row at the bottom of the array, and the shorted dummy fingers on the

@@ -42,8 +42,8 @@ passives). Short benches also run each corner at -40 and 85 C; their column give
 | differential phase margin (stb.pm_diff_deg) | >= 55 deg | 76.0 | 75.4 | 73.7 | stb, schematic |
 | common-mode phase margin (stb.pm_cm_deg) | >= 45 deg | 57.2 | 58.3 | 53.8 | stb, schematic |
 | comparator polarity (comp.comp_polarity_errors, project row) | 0 cases | 0 | 0 | 0 | comp, schematic |
-| trim DAC step, codes 0-1, 15-16, 31-32, 62-63 (dac.step_min_mv, dac.step_max_mv, project rows) | 1.25 to 1.40 mV | 1.311 to 1.318 | 1.302 to 1.308 | 1.323 to 1.331 | dac, schematic (signoff sim) |
-| INT1 summing-node cm at codes 0 and 63 against 32 (dac.cm_shift_mv, project row) | <= 5 mV | 0.17 | 0.06 | 0.39 | dac, schematic (signoff sim) |
+| trim DAC step, codes 0-1, 15-16, 31-32, 62-63 (dac.step_min_mv, dac.step_max_mv, project rows) | 1.25 to 1.40 mV | 1.311 to 1.317 | 1.302 to 1.308 | 1.323 to 1.331 | dac, schematic (signoff sim) |
+| INT1 summing-node cm at codes 0 and 63 against 32 (dac.cm_shift_mv, project row) | <= 5 mV | 0.16 | 0.03 | 0.39 | dac, schematic (signoff sim) |
 | offset after calibration, cycles, model agreement | see signoff/pending | - | - | - | model, not built yet |
 
 The whole-core rows (tone, stopband, top, startup) were run with the first trim DAC and have
@@ -162,7 +162,7 @@ whole-core run that we aimed at, and the whole of CI takes over an hour on eight
 against the 40 minutes we aimed at (signoff/pending lists both). The core had 514 MOS in
 those runs; the half-unit trim DAC (70 MOS against 50) brings it to 534. The decks run gear at
 reltol 2e-4 with a 0.5 ns step ceiling (doc/notes/core-run-cost.md). The dac bench (INT1 with
-the trim DAC, 114 clocks at reltol 1e-3) took 2.3 to 2.8 minutes a corner on one thread.
+the trim DAC, 114 clocks at reltol 2e-4) takes about 4 minutes a corner on one thread.
 
 ## Tests
 

@@ -17,10 +17,10 @@ stand on signoff/pending.
 | R7 | A 45 % duty clock leaves too little phase time | medium | clock port 50 +- 2 %; benches run a 48 % duty clock; each phase >= 16 ns at ss_cold | benches/harness.spice clock; phasegen phase widths in the README |
 | R8 | Headroom of the input pair, DAC common-mode charge, DAC unit size, strobe time | low | input pair L >= 0.5 um and input cm 0.25 to 0.35 V; one-sided DAC against a fixed 32-unit reference, 4.1 fF unit, bits switched on the top plates; strobe when p1e falls | ota bench figures in the README (input cm 0.25 and 0.35 V were run outside signoff only); function rows (top bench) |
 | C1 | The comparator's swapped state never runs on transistors, and no block is named to re-invert its decision, so search B may run to a rail | high | q = 1 when the strongarm's inp is above its inn; ullscf_core exchanges the inputs with four sw_boot switches while swap is high; ullscf_cal inverts q while swap is high, and nothing else does | comp bench (comparator_polarity, project row: +-2 mV at swap 0 and 1 through the transistor swap network); the model bench must take both measured signs and offsets from this network (not built yet, on signoff/pending) |
-| D1 | The first DAC's common-mode charge moved INT1's summing nodes 11 to 22 mV below vcmi with the code, shrank the step to 9.46 mV (tt) for 10 mV and the span to about -38/+34 mV | high | half-unit array with bottom nodes x and y swinging in opposite directions, replacing R8's one-sided DAC (doc/notes/trimdac-scheme.md) | dac bench: rows dac_cm (shift 0.06 to 0.39 mV) and dac_step, dac_step_max, at tt, ss_cold and ff_hot by `signoff sim`; whole-core benches not rerun yet |
+| D1 | The first DAC's common-mode charge moved INT1's summing nodes 11 to 22 mV below vcmi with the code, shrank the step to 9.46 mV (tt) for 10 mV and the span to about -38/+34 mV | high | half-unit array with bottom nodes x and y swinging in opposite directions, replacing R8's one-sided DAC (doc/notes/trimdac-scheme.md) | dac bench: rows dac_cm (shift 0.03 to 0.39 mV) and dac_step, dac_step_max, at tt, ss_cold and ff_hot by `signoff sim`; whole-core benches not rerun yet |
 | P1 | A common-mode-free DAC of whole 4 fF units steps 2.5 mV or cancels the trim | high | half units with opposite-swing bottom plates | dac bench, rows dac_step and dac_step_max |
 | P2 | A +-40 mV span row fails on a perfect DAC, since +38.75 mV is the top code | medium | the step row is 1.25 to 1.40 mV, which gives -40/+38.75 mV | dac bench, rows dac_step and dac_step_max (1.302 to 1.331 mV) |
-| F1 | With a 2.048 fF half unit the 31 to 32 carry read 1.233 mV at tt, under 1.25 mV | high | half unit 1.14 x 1.14 um, 2.132 fF | dac bench: 31 to 32 at 1.318 (tt), 1.308 (ss_cold), 1.331 mV (ff_hot); no mismatch run yet |
+| F1 | With a 2.048 fF half unit the 31 to 32 carry read 1.233 mV at tt, under 1.25 mV | high | half unit 1.14 x 1.14 um, 2.132 fF | dac bench: 31 to 32 at 1.317 (tt), 1.308 (ss_cold), 1.331 mV (ff_hot); 2 of 5 mismatch samples at tt miss the window at a carry (doc/notes/trimdac-scheme.md), unfixed |
 | F2 | 2.048 fF cannot be drawn (MIM.a 1.14 um minimum width) | medium | size, value and step stated in the cell and the scheme note | cells/trimdac.sch |
 | F3 | The scheme note's reference-loading claim was wrong | low | claim withdrawn; charge bench at tt: vcmo supplies 116 fC a cycle, vcmi absorbs 115 fC | doc/notes/trimdac-scheme.md (charge bench outside signoff) |
 | F4 | 88 MOS against 50, on a core over its run-time budget | medium | sw_n on p1b and p2b for the vcmo bottom-plate switches: 70 MOS; the hold switches stay, since without them clear groups leaked into the summing node at 85 C | dac bench at ff_hot; doc/notes/trimdac-clear-group-leakage.md |

@@ -46,7 +46,7 @@ nodes held at 0.3 V by sources, phases from phasegen).
 
 | finding | severity | what was done |
 |---|---|---|
-| F1: with Ch = cin1 / 200 (2.048 fF) the 31 to 32 carry read 1.233 mV at tt, under the 1.25 mV floor | high | Ch is the kit's smallest cap_cmim, 2.132 fF. The DAC bench reads every step at 1.31 to 1.32 mV at tt (figures below). Under mismatch the carry step's sigma was estimated at about 4.9 % of a step; no mismatch run of the DAC bench has been made |
+| F1: with Ch = cin1 / 200 (2.048 fF) the 31 to 32 carry read 1.233 mV at tt, under the 1.25 mV floor | high | Ch is the kit's smallest cap_cmim, 2.132 fF. The DAC bench reads every step at 1.31 to 1.32 mV at tt (figures below). Under mismatch the review estimated the carry step's sigma at about 4.9 % of a step, and two of five mismatch samples at tt miss the window at a carry (see Mismatch below); this is not fixed |
 | F2: 2.048 fF cannot be drawn (MIM.a minimum width 1.14 um) | medium | 1.14 x 1.14 um, 2.132 fF and the 1.314 mV step are stated in the cell and here |
 | F3: x and y both move charge from vcmo to vcmi, one in each phase; the reference-loading claim was wrong | low | the earlier claim is withdrawn. In the cell as built, the charge bench at tt read vcmo supplying 116 fC a cycle and vcmi absorbing 115 fC, at codes 0, 31, 32 and 63 alike, against 144 and 175 fC in the first DAC |
 | F4: 88 MOS against 50 on a core already over its run-time budget | medium | x and y reach vcmo through sw_n on p1b and p2b (design rule R1 allows a shared boosted phase for a fixed 0.55 V node): 70 MOS. The trimdac gains ports p1b and p2b. The hold switches and their inverters were dropped too, but a floating clear group leaked into the summing node at 85 C, so they are back (doc/notes/trimdac-clear-group-leakage.md) |
@@ -62,10 +62,10 @@ and vcmi crossed on the DAC comes later, with the model bench.
 - Without the hold switches, the carries read 1.375 and 1.385 mV at ff_hot against 1.305 mV
   for the other steps; the hold switches are back (doc/notes/trimdac-clear-group-leakage.md).
 - On the charge bench at tt the cell as built leaves 0.00007 fC at code 32, and its 31 to 32
-  carry reads 1.0645 fC, 1.312 mV at the output (1.318 mV on the DAC bench), its mean step
+  carry reads 1.0645 fC, 1.312 mV at the output (1.317 mV on the DAC bench), its mean step
   1.0661 fC, 1.314 mV (1.316 mV on the DAC bench). Its common-mode charge is 0.09 fC a side at
   code 0 and 0.35 fC at code 63.
-- The gates of the bottom-plate switches see at most 0.89 V (ss_cold), 0.99 V (tt) and 1.08 V
+- The gates of the bottom-plate switches see at most 0.88 V (ss_cold), 0.98 V (tt) and 1.07 V
   (ff_hot) against x, y and vcmo, under the 1.55 V of design rule R1.
 
 ## Rows that hold it
@@ -85,15 +85,15 @@ times on one thread with the machine shared by other runs.
 |---|---|---|---|
 | step 0 to 1, mV | 1.311 | 1.302 | 1.323 |
 | step 15 to 16, mV | 1.314 | 1.304 | 1.328 |
-| step 31 to 32, mV | 1.318 | 1.308 | 1.331 |
+| step 31 to 32, mV | 1.317 | 1.308 | 1.331 |
 | step 62 to 63, mV | 1.315 | 1.307 | 1.325 |
 | smallest step (dac.step_min_mv, row dac_step) | 1.311 | 1.302 | 1.323 |
-| largest step (dac.step_max_mv, row dac_step_max) | 1.318 | 1.308 | 1.331 |
-| cm shift at codes 0 and 63 (dac.cm_shift_mv, row dac_cm) | 0.17 | 0.06 | 0.39 |
+| largest step (dac.step_max_mv, row dac_step_max) | 1.317 | 1.308 | 1.331 |
+| cm shift at codes 0 and 63 (dac.cm_shift_mv, row dac_cm) | 0.16 | 0.03 | 0.39 |
 | code 0 and code 63 from code 32, mV | -42.1, +40.8 | -41.8, +40.5 | -42.5, +41.1 |
 | mean step over codes 0 to 63, mV | 1.316 | 1.306 | 1.327 |
 | INT1's gain from its input against cin1 / (cd1 + c21) | 0.9977 | 0.9979 | 0.9972 |
-| run time, min | 2.7 | 2.8 | 2.7 |
+| run time, min | 3.7 | 4.0 | 4.1 |
 
 Not run: the -40 and 85 C crossings of each corner, mismatch samples, and the whole-core
 benches with this cell.
@@ -105,3 +105,26 @@ array, the two boosted ports left off). It read INT1's summing nodes 21.9 mV bel
 settling check (the first segment moved 0.011 mV in its last clock), so its rows read no value
 and fail.
 
+
+## Mismatch
+
+The rows run at the corners only. Once, outside CI, the bench ran six fixed-seed mismatch
+samples at tt (seeds 1 to 6, `signoff sim ... --samples 6` on a scratch copy with a stretch row
+that asks for them). Five finished:
+
+| sample | 0 to 1 | 15 to 16 | 31 to 32 | 62 to 63 | cm shift |
+|---|---|---|---|---|---|
+| 1 | 1.308 | 1.285 | 1.303 | 1.312 | 0.17 |
+| 3 | 1.337 | 1.220 | 1.443 | 1.342 | 0.28 |
+| 4 | 1.312 | 1.380 | 1.398 | 1.318 | 0.20 |
+| 5 | 1.318 | 1.342 | 1.423 | 1.321 | 0.21 |
+| 6 | 1.307 | 1.350 | 1.278 | 1.309 | 0.25 |
+
+Two of the five miss the 1.25 to 1.40 mV window at a carry, as the review's estimate of a 4.9 %
+sigma for the carry step foretold: the window is +-5.7 % about its centre, and the half unit
+is already the kit's smallest capacitor, set by the step itself. Every step read stays
+positive, and the trim's own row (offset after calibration) is judged on the model with the
+six measured bit weights. Sample 2 stopped with "timestep too small" at node ibias at reltol
+1e-3; at 2e-4, the tolerance the bench now uses, it read 1.328, 1.287, 1.357 and 1.332 mV and a
+0.27 mV shift. Samples 1 and 3 to 6 were run at 1e-3, which at tt moved the steps by under
+0.0005 mV against 2e-4.

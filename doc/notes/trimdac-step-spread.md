@@ -23,4 +23,4 @@ x and y groups of a bit inject alike. The same charge bench then read 1.320, 1.3
 
 These figures were taken before the hold switches came back
 (doc/notes/trimdac-clear-group-leakage.md), with clear groups floating. With both fixes the
-DAC bench reads 1.311 to 1.318 mV for the four steps at tt.
+DAC bench reads 1.311 to 1.317 mV for the four steps at tt.

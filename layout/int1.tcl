@@ -3,8 +3,8 @@
 # writes build/layout/int1.gds; coordinates below are in nm.
 
 # ---- SIZES (cells/ota.sch, cells/cmfb.sch, cells/sw_boot.sch, cells/sw_n.sch) ----
-set ota_rz_l 4200         ;# RZ1, RZ2 rppd length, w = 1 um
-set ota_cc 15500          ;# CC1, CC2 cap_cmim side
+set ota_rz_l 4600         ;# RZ1, RZ2 rppd length, w = 1 um
+set ota_cc 16000          ;# CC1, CC2 cap_cmim side
 set cmfb_cc 10000         ;# CMFB sense capacitors
 set cmfb_cs 7000          ;# CMFB switched capacitors
 set boot_c 10000          ;# sw_boot bootstrap capacitor

@@ -94,7 +94,7 @@ xwop outp 0 cparasitic c=20f
 xwon outn 0 cparasitic c=20f
 xwsp sp 0 cparasitic c=5f
 xwsn sn 0 cparasitic c=5f
-xdac vdd 0 lo lo lo lo lo hi sn sp vcmo vcmi p1 p1e p2 p2e trimdac
+xdac vdd 0 lo lo lo lo lo hi sn sp vcmo vcmi p1 p1e p2 p2e p1b p2b trimdac
 * loads: INT2's input branch, INT3's bridge
 xl12 vdd 0 outp outn vcmi vcmi vcmo vcmi p2 p2eb p1 scbranch w={c12_w} l={c12_l}
 xlb13p vcmi outp cap_cmim w={cb13_w} l={cb13_l}

@@ -13,6 +13,8 @@ tmp=$(mktemp)
     echo "Each line is what \`signoff sim\` printed for one bench at one crossing, on the"
     echo "schematic netlists, rows that failed included. Whole-core benches are not run here."
     echo
+    echo "Benches: $benches. Corners: $corners."
+    echo
     echo '```'
 } > "$tmp"
 for bench in $benches; do

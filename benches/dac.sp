@@ -21,7 +21,7 @@ dac: trim DAC code steps at the filter output and INT1's summing-node common mod
 *
 * A code moves the filter output as an input of dq / cin1 would, dq being the DAC's
 * differential charge, so a step at the output is h0 * dv1(code) / dv1(input) * 10 mV, with h0
-* the ladder's DC gain from its quantised capacitors (0.50491, tools/ladder.py's table; the
+* the ladder's DC gain from its quantised capacitors (0.49976, tools/ladder.py's table; the
 * doubly terminated prototype gives 0.5). The input segment must read within 3 % of
 * cin1/(cd1+c21), or the run fails. By hand, one code is 2.132 fF x 0.5 V / cin1 x h0 = 1.314 mV.
 
@@ -121,7 +121,7 @@ Vkin kin_hand 0 {cin1/(cd1+c21)}
 
 .control
 run
-let h0 = 0.50491
+let h0 = 0.49976
 let vin_step = 10e-3
 let dv = v(v1p) - v(v1n)
 let cm = 0.5*(v(s1p) + v(s1n))

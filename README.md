@@ -121,6 +121,7 @@ deck, log and figures are left in `build/signoff/ullscf.sim.tone/`. `make check`
 | scbranch | SPICE | spice/scbranch.spice | one switched-capacitor branch, both sides |
 | int1..int5 | SPICE | spice/int1.spice .. int5.spice | one integrator each; int1 holds the input short mux and the DAC input |
 | int1 layout | Magic Tcl | layout/int1.tcl | int1 drawn: OTA, CMFB, switches, logic, unit capacitor array (doc/notes/int1-layout.md) |
+| compsel | SPICE | spice/compsel.spice | comparator section: input swap, strobe NOR3(p1e, comp_enn, clk), strongarm; used by the core and the comp benches |
 | ullscf_core | SPICE | spice/ullscf_core.spice | phasegen, bias, five integrators, trimdac, comparator with its input swap, decoupling |
 | ullscf_cal | SystemVerilog | rtl/ullscf_cal.sv | calibration sequencer: short, two SAR searches, average |
 
@@ -175,14 +176,22 @@ bilinear one divided by cos(pi f / fs): 0.3 dB less rejection at 2.125 MHz.
 | bench | file | what it runs |
 |---|---|---|
 | tone | benches/tone.sp | whole core, trim 32, 0.8 Vppd at 200 kHz, 6 us to settle and two coherent periods (250 clocks) |
-| stopband | benches/stopband.sp | whole core, 0.1 Vppd at each of 200 kHz, 1.25, 2.125 and 3 MHz, 4 us to settle and 200 clocks |
+| stopband | benches/stopband.sp | whole core, 0.1 Vppd at 200 kHz and 1.25 MHz, 0.4 Vppd at 2.125 and 3 MHz; windows of 150 clocks from 8 and 9 us, figures from the later, their change as window_shift_db |
 | top | benches/top.sp | whole core and ullscf_cal (d_cosim, Icarus) from en rising, a 200 kHz tone on the inputs, to decision 3 |
 | startup | benches/startup.sp | whole core, supply, references and bias ramped over 1 us, clock running |
 | int1 | benches/int1.sp | int1 alone with its real phases and its next stage's load, +-0.2 V differential DC input, 64 clocks |
 | switch | benches/switch.sp | the largest sampling branch with its real phases, 0.8 V differential step |
 | stb | benches/stb.sp | Tian's loop gain of all five integrators in both phases, differential and common mode, each on its own network of real cells (branches, trim DAC, ADC on INT5 in p1), held at the operating point of a 14-clock transient of that network, which is checked (doc/notes/stb-real-loop.md) |
-| comp | benches/comp.sp | swap network and strongarm, +-2 mV at swap 0 and 1 |
+| comp | benches/comp.sp | compsel with phasegen and logic-timed comp_en and swap, +-2 mV at swap 0 and 1; strobes before p1e falls |
+| compos | benches/compos.sp | compsel, input ramped 1 mV a clock in both swap states: comparator threshold and what the swap average leaves (30 mismatch samples at ss_cold) |
+| otaos | benches/otaos.sp | one OTA with CMFB and bias, differential output held at zero by a bench-only DC loop: input offset (30 mismatch samples at ss_cold) |
+| dac | benches/dac.sp | INT1 with the trim DAC, codes 31, 32, 16, 15, 0, 1, 62, 63: steps at the output and the summing-node common mode |
 | ota | benches/ota.sp | one OTA in open loop with its CMFB, 2 pF a side |
+
+Every whole-core bench loads the output with a sampling ADC (benches/adc_load.spice: 0.5 pF a
+side through bootstrapped switches, tracking while clk is high, reset to vcmo otherwise), so
+each sample draws its charge at the start of p1. `make crossings` runs the short benches at
+the corner crossings of sweep/crossings.toml; its record is doc/crossings.md.
 
 Gains come from the output sampled once a clock at the end of p1, fitted by least squares at
 the exact tone frequencies (`tools/spectrum.py`). Whole-core decks start from .ic values with
@@ -190,20 +199,22 @@ the exact tone frequencies (`tools/spectrum.py`). Whole-core decks start from .i
 
 ### Run cost
 
-Each whole-core run is one ngspice thread. In `signoff run` with eight runs sharing the
-machine's eight cores, tone (16 us) took 30 to 34 minutes a corner, stopband (12 us) 22 to
-25 minutes and top (17.9 us, with Icarus) about 63 minutes. That is over the 15 minutes a
-whole-core run that we aimed at, and the whole of CI takes over an hour on eight cores
-against the 40 minutes we aimed at (signoff/pending lists both). The core had 514 MOS in
-those runs; the half-unit trim DAC (70 MOS against 50) brings it to 534. The decks run gear at
-reltol 2e-4 with a 0.5 ns step ceiling (doc/notes/core-run-cost.md). The dac bench (INT1 with
-the trim DAC, 114 clocks at reltol 2e-4) takes about 4 minutes a corner on one thread.
+Each whole-core run is one ngspice thread. The decks run gear at reltol 2e-4 with KLU and a
+2 ns step ceiling (benches/core_options.spice), and top with xtrtol = 7, which halved its time
+points. At the default reltol 1e-3 the core ran in half the time points, but it stopped with
+"timestep too small" at vcmo as p1e rose, once in every 3 to 9 us of record; the cause was not
+found (doc/notes/core-run-cost.md, doc/attempts/run_cost.md). Measured this round with
+`signoff sim` at tt on the schematic, the machine partly loaded: tone (16 us) 39.5 min,
+stopband (15.1 us, for its settled windows) 37.5 min at 2e-4, and top (17.9 us, with Icarus)
+29 min at 1e-3 with the machine overloaded. Each is over the 15 minutes a whole-core run that
+we aim at, and run_cost stays on signoff/pending. The whole CI's minutes and CPU-minutes are
+in the closing record of the clean-clone run below.
 
-The stb bench runs a 14-clock (560 ns) transient of its five networks and then 24 AC sweeps,
-each with its own operating point. With `signoff sim` running both temperatures of a corner
-side by side, on a machine shared with other runs, a corner took 2.9 min (tt), 3.4 min
-(ss_cold) and 3.6 min (ff_hot), 5.5 to 6.5 CPU-minutes; the first stb, on ideal capacitors,
-took under 1 min a corner. The planted Miller fault runs it again at every corner.
+The dac bench (INT1 with the trim DAC, 114 clocks) takes about 4 minutes a corner. The stb
+bench runs a 14-clock transient of its five networks and 24 AC sweeps, 5.5 to 6.5 CPU-minutes a
+corner, and the planted Miller fault runs it again at every corner. compos takes 7.7
+CPU-minutes for its 30 mismatch samples at ss_cold, otaos a few seconds. signoff/int1.toml
+(drc, lvs, extraction, its bench at three corners, the layout fault) took 9.6 minutes.
 
 ## Tests
 
@@ -213,4 +224,8 @@ quantised table against the specification's masks, a stale or garbled input),
 `tests/test_spectrum.py` (four tones at N = 375 within 0.05 dB, tones in both orders, a known
 THD, a factor of 2, the droop's sign, sampling in p1, bad waveforms that must fail) and
 `tests/test_int1_units.py` (int1's unit counts in its netlist and its layout script against the
-ladder table, a changed count that must fail).
+ladder table, a changed count that must fail), `tests/test_dac_bench.py` (the DAC bench's
+ladder DC gain against the table's charge equations, its nearness to 0.5, a missing or repeated
+constant that must fail), and the stopband's per-tone amplitudes and second window in
+`tests/test_spectrum.py` (tones of unequal amplitude in both orders, a 2 dB shift between
+windows read back, a second window past the record that must fail).

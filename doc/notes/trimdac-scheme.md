@@ -34,7 +34,7 @@ bottom nodes that swing in opposite directions.
 - Each summing node meets the same number of top-plate switches at every code (the set bits' x
   groups and the y reference on dp, the set bits' y groups and the x reference on dn), so switch
   charge injection is common to both sides.
-- Span at the output: 2.132 fF x 0.5 V / cin1 x 0.50491 (the quantised ladder's DC gain) =
+- Span at the output: 2.132 fF x 0.5 V / cin1 x 0.49976 (the quantised ladder's DC gain) =
   1.314 mV a code by hand, so code 0 is at -42.0 mV and code 63 at +40.7 mV.
 - Cost: 190 half units (405 fF) and 70 MOS (54 group and reference switches, 4 sw_n, 6
   inverters), against 95 units and 50 MOS in the first DAC.
@@ -75,7 +75,7 @@ and largest of the steps 0 to 1, 15 to 16, 31 to 32 and 62 to 63 at the filter o
 rows dac_step and dac_step_max: 1.25 to 1.40 mV) and the shift of INT1's summing-node common
 mode at codes 0 and 63 from code 32 (project row dac_cm: at most 5 mV). Its conversion to the
 filter output is INT1's own gain from its input, read in the same run and held within 3 % of
-cin1 / (cd1 + c21) by hand, times the ladder's DC gain (0.50491; a test holds the deck's
+cin1 / (cd1 + c21) by hand, times the ladder's DC gain (0.49976; a test holds the deck's
 constant to the ladder table's charge equations).
 
 Figures from `signoff sim signoff/ullscf.toml dac --corner X` on the schematic netlists; run

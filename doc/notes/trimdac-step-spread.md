@@ -19,7 +19,7 @@ Fix: the top-plate switches Mt of every group and of both references run on p2e,
 0.7 V 0.5 ns before p2 does at tt. Each top plate is then cut off while x and y are both still driven, and the
 x and y groups of a bit inject alike. The same charge bench then read 1.320, 1.305, 1.312 and
 1.310 mV for those four steps, and a mean step of 1.314 mV over codes 0 to 63, the hand figure
-(2.132 fF x 0.5 V / cin1 x 0.50491).
+(2.132 fF x 0.5 V / cin1 x 0.49976).
 
 These figures were taken before the hold switches came back
 (doc/notes/trimdac-clear-group-leakage.md), with clear groups floating. With both fixes the

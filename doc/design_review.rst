@@ -4,7 +4,8 @@ Design review table
 The plan was reviewed by reading before any circuit was drawn (R1 to R8, then C1 from its second
 round). The first whole circuit was reviewed from its netlists and CI records (D1 to D7), the
 plan's revision for run cost and the DAC before it was filed (P1 to P5), and the common-mode-free
-trim DAC's scheme before the cell changed (F1 to F4). Each row gives the failing case, its
+trim DAC's scheme before the cell changed (F1 to F4). Later rows are faults found by running:
+L1 and L2 while drawing int1, X1 and X2 in the crossing and mismatch runs. Each row gives the failing case, its
 severity, what the design does about it, and the bench, test or run that answers it. A row
 whose answer is not built yet says so and stands on signoff/pending.
 
@@ -82,7 +83,9 @@ whose answer is not built yet says so and stands on signoff/pending.
      - high
      - opposite-swing half units (doc/notes/trimdac-scheme.md), reviewed by reading first
        (F1 to F4)
-     - dac bench (project rows dac_step, dac_cm) at every corner
+     - dac bench (project rows dac_step, dac_step_max: 1.302 to 1.331 mV; dac_cm: 0.03 to
+       0.39 mV; tt, ss_cold, ff_hot by `signoff sim`); the first DAC on the same bench read
+       21.9 mV at code 32 and -38.7/+34.1 mV at codes 0/63
    * - D2
      - The stopband record starts before the filter has settled: 62.8, 70.1 and 70.8 dB at
        3 MHz from 4, 6 and 8 us
@@ -97,7 +100,10 @@ whose answer is not built yet says so and stands on signoff/pending.
      - high
      - each configuration from the real scbranch, sw_n, trimdac and cap_cmim with the phases
        held as DC levels; summing-node common mode from a short transient in the bench
-     - stb bench (doc/notes/stb-real-loop.md)
+     - stb bench: project rows stb_op_outputs, stb_op_inputs, stb_op_agreement at every
+       corner, -40 and 85 C; with the first DAC stb_op_inputs read 23.9 to 26.1 mV against
+       20 and failed, with the new one 14.5 (ss_cold) and 15.4 mV (ff_hot); a wrong vcmo in a
+       scratch copy failed all three (doc/notes/stb-real-loop.md)
    * - D4
      - The ADC load differs between harness, ladder script and stb
      - medium
@@ -125,7 +131,8 @@ whose answer is not built yet says so and stands on signoff/pending.
      - The OTA's open-loop phase margin is 54.6 deg at ff, -40 C (budget 55); the table
        pointed at README figures that were not there
      - low
-     - OTA compensation trimmed; the README carries the OTA bench's figures with their runs
+     - CC 16 x 16 um (was 15.5) and RZ l = 4.6 um (was 4.2): 58.0 deg at ff, -40 C; the
+       README carries the OTA bench's figures at every corner and temperature
      - benches/ota.sp (outside signoff), README
    * - P1
      - A common-mode-free DAC of whole 4 fF units cannot step 1.25 mV
@@ -151,8 +158,10 @@ whose answer is not built yet says so and stands on signoff/pending.
      - A core transient inside stb would rerun at every corner under the Miller fault and may
        void the run
      - medium
-     - stb takes its common mode from its own integrator network's short transient
-     - stb bench under the Miller-cut fault
+     - stb takes its common mode from its own integrator network's short transient, and prints
+       its margins whatever the operating-point check reads
+     - the Miller-cut fault fails stability_diff at every corner (4.4 to 14.6 deg), no run
+       voided
    * - F1
      - With half units of cin1/200 the 31 to 32 carry step reads 1.233 mV at tt, under 1.25
      - high
@@ -172,5 +181,31 @@ whose answer is not built yet says so and stands on signoff/pending.
    * - F4
      - 88 MOS against 50, on a core already over its run budget
      - medium
-     - see doc/notes/trimdac-scheme.md for the devices kept
+     - sw_n on p1b and p2b for the vcmo bottom-plate switches: 70 MOS; the hold switches stay,
+       since without them clear groups leaked into the summing node at 85 C
      - dac bench; whole-core run times
+   * - L1
+     - int1's input capacitor in 1.6 um DAC units picked up 9 % from its extraction against
+       2.6 % for the 3 um ladder units: +5.8 % INT1 gain, about +0.5 dB of passband gain
+     - high
+     - cin1 as 29 ladder units (tools/ladder.py)
+     - int1 bench on the extraction (signoff/int1.toml, row int1_dc_gain: 1.108 to 1.110
+       against 1.1154 from the ladder, +-2 %); tests/test_int1_units.py
+   * - L2
+     - p1eb and p2 wiring beside one side of rp and rn gave int1 a 55 mV output offset
+     - high
+     - wiring order set by the script, grounded shields on both sides of every differential pair
+     - int1 bench on the extraction: 2.2 mV
+   * - X1
+     - At ff_hot and ff with wcs passives the comparator's thresholds in the two swap states
+       leave 1.1 to 2.6 mV after the average, in every mismatch sample
+     - medium
+     - not fixed; the bench holds comp_en high for 55 cycles, which the core never does, and
+       the causes are not separated
+     - compos at the crossings (doc/crossings.md); on signoff/pending
+   * - X2
+     - Under mismatch the trim DAC's carry steps leave 1.25 to 1.40 mV (two of five samples at
+       tt, outside CI)
+     - medium
+     - not fixed; the half unit is the kit's smallest capacitor
+     - on signoff/pending (dac_step_mc)

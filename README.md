@@ -22,38 +22,43 @@ switch on a 0.55 V node is an NMOS whose gate is driven above the supply.
 
 ## Results
 
-Figures from `signoff run signoff/ullscf.toml` on the schematic netlists (leaf cells from
-xschem with estimated wire loads, SPICE levels above), each row at the specification's corners:
-tt (1.2 V, 27 C), ss_cold (ss, 1.08 V, -40 C, wcs passives) and ff_hot (ff, 1.32 V, 85 C, bcs
+Figures on the transistor netlists (leaf cells from xschem with estimated wire loads, int1 from
+its C-only extraction where noted, SPICE levels above), at the specification's corners: tt
+(1.2 V, 27 C), ss_cold (ss, 1.08 V, -40 C, wcs passives) and ff_hot (ff, 1.32 V, 85 C, bcs
 passives). Short benches also run each corner at -40 and 85 C; their column gives the worst.
+Each row names its run; "CI" is `signoff run signoff/ullscf.toml` in the clean-clone CI run of
+this landing, whose verdict and times are at the end of this section.
 
-| row (figure) | limit | tt | ss_cold | ff_hot | bench, netlist |
+| row (figure) | limit | tt | ss_cold | ff_hot | bench, netlist, run |
 |---|---|---|---|---|---|
-| passband gain (tone.gain_db) | -6.5 to -5.5 dB | -6.04 | -6.03 | -6.06 | tone, schematic |
-| THD, 0.8 Vppd, 200 kHz (tone.thd_db) | <= -50 dBc | -85.4 | -84.2 | -85.7 | tone, schematic |
-| analog power (tone.power_mw) | <= 13 mW at tt | 7.56 | (3.60) | (12.28) | tone, schematic |
-| droop at 1.25 MHz (stopband.droop_db) | <= 1 dB | 0.24 | 0.23 | 0.28 | stopband, schematic |
-| rejection at 2.125 MHz (stopband.rej_2125k_db) | >= 40 dB | 58.8 | 58.2 | 58.9 | stopband, schematic |
-| rejection at 3 MHz (stopband.rej_3m_db) | >= 40 dB | 62.8 | 62.5 | 63.0 | stopband, schematic |
-| output step after decision 2 (top.step2_mv) | 7.5 to 12.5 mV | 9.46 | 8.83 | 9.37 | top, schematic + ullscf_cal in Icarus |
-| common-mode start-up (startup.cm_settle_us) | <= 5 us | 0.09 | 0.07 | 0.09 | startup, schematic |
-| switch settling (switch.settle_pct) | <= 0.1 % | 0.0068 | 0.0064 | 0.0070 | switch, schematic |
-| switch oxide (switch.vgs_peak_v, project row) | <= 1.55 V | 1.37 | 1.27 | 1.47 | switch, schematic |
-| differential phase margin (stb.pm_diff_deg) | >= 55 deg | 82.1 | 79.8 | 81.2 | stb, schematic |
-| common-mode phase margin (stb.pm_cm_deg) | >= 45 deg | 61.8 | 62.6 | 59.1 | stb, schematic |
-| stb outputs from 0.55 V (stb.op_out_dev_mv, project row) | <= 10 mV | 3.97 | 8.06 | 5.76 | stb, schematic |
-| stb summing nodes from 0.30 V (stb.op_sum_dev_mv, project row) | <= 20 mV | 25.0 (missed) | 23.9 (missed) | 26.1 (missed) | stb, schematic; INT1 with the first trim DAC, on signoff/pending |
-| stb held point against its transient (stb.op_tran_diff_mv, project row) | <= 2 mV | 1.00 | 1.12 | 0.91 | stb, schematic |
-| comparator polarity (comp.comp_polarity_errors, project row) | 0 cases | 0 | 0 | 0 | comp, schematic |
-| trim DAC step, codes 0-1, 15-16, 31-32, 62-63 (dac.step_min_mv, dac.step_max_mv, project rows) | 1.25 to 1.40 mV | 1.311 to 1.317 | 1.302 to 1.308 | 1.323 to 1.331 | dac, schematic (signoff sim) |
-| INT1 summing-node cm at codes 0 and 63 against 32 (dac.cm_shift_mv, project row) | <= 5 mV | 0.16 | 0.03 | 0.39 | dac, schematic (signoff sim) |
+| passband gain (tone.gain_db) | -6.5 to -5.5 dB | -6.20 | | | tone, schematic, first trim DAC, `signoff sim` |
+| THD, 0.8 Vppd, 200 kHz (tone.thd_db) | <= -50 dBc | -77.9 | | | as above |
+| analog power (tone.power_mw) | <= 13 mW at tt | 7.56 | | | as above |
+| droop at 1.25 MHz (stopband.droop_db) | <= 1 dB | 0.33 | | | stopband, schematic, first trim DAC, `signoff sim` |
+| rejection at 2.125 MHz (stopband.rej_2125k_db) | >= 40 dB | 58.7 | | | as above; quantised ladder 59.1 |
+| rejection at 3 MHz (stopband.rej_3m_db) | >= 40 dB | 71.0 | | | as above; quantised ladder 71.4 |
+| stopband windows (stopband.window_shift_db, project row) | <= 0.2 dB | 0.145 | | | as above |
+| output step after decision 2 (top.step2_mv) | 7.5 to 12.5 mV | 9.37 | | | top, schematic, first trim DAC, reltol 1e-3, `signoff sim` |
+| early comparator strobes (top.early_strobes, project row) | 0 | 0 | | | as above |
+| switch settling (switch.settle_pct) | <= 0.1 % | 0.0068 | 0.0064 | 0.0070 | switch, schematic, first landing's CI |
+| switch oxide (switch.vgs_peak_v, project row) | <= 1.55 V | 1.37 | 1.27 | 1.47 | as above |
+| differential phase margin (stb.pm_diff_deg) | >= 55 deg | 82.1 | 79.8 | 81.3 | stb, schematic, `signoff sim` |
+| common-mode phase margin (stb.pm_cm_deg) | >= 45 deg | 61.8 | 62.6 | 59.1 | as above |
+| stb summing nodes from 0.30 V (stb.op_sum_dev_mv, project row) | <= 20 mV | | 14.5 | 15.4 | as above, half-unit trim DAC |
+| comparator polarity, early strobes (comp, project rows) | 0, 0 | 0, 0 | 0, 0 | 0, 0 | comp, schematic, `signoff sim` and crossings |
+| comparator threshold, 30 samples (compos.comp_offset_mv, project row) | <= 10 mV | | 5.09 | | compos, schematic, `signoff sim` |
+| swap residual, 30 samples (compos.swap_residual_mv, project row) | <= 1.25 mV | | 0.41 | (2.62) | as above; ff_hot from `make crossings`, the row holds at ss_cold |
+| OTA input offset, 30 samples (otaos.ota_abs_offset_mv, project row) | <= 6 mV | | CI | | otaos, schematic; 300 samples outside CI: -6.54 to 5.59 mV, sigma 2.12 mV |
+| trim DAC step (dac.step_min_mv, dac.step_max_mv, project rows) | 1.25 to 1.40 mV | 1.301 to 1.307 | 1.297 to 1.303 | 1.306 to 1.310 | dac, extracted int1, `signoff sim` |
+| INT1 summing-node cm, codes 0 and 63 (dac.cm_shift_mv, project row) | <= 5 mV | 1.14 | 1.04 | 0.98 | as above |
+| INT1 DC gain (int1.int1_dc_gain, signoff/int1.toml) | 1.0931 to 1.1377 | 1.1100 | 1.1089 | 1.1083 | int1, extracted, SIGNOFF PASS |
 | offset after calibration, cycles, model agreement | see signoff/pending | - | - | - | model, not built yet |
 
-Power at ss_cold and ff_hot is printed by the same bench; its row holds at tt only. The
-whole-core rows (tone, stopband, top, startup) were run before the OTA's compensation moved to
-CC 16 x 16 um and RZ l = 4.6 um (doc/notes/ota-phase-margin-ff-cold.md) and have not been run
-again since. The OTA on its own (benches/ota.sp, run outside signoff with the same netlists,
-2 pF a side, unity feedback for the margin):
+CI_RESULTS
+
+Power at ss_cold and ff_hot is printed by the same bench; its row holds at tt only. The OTA on
+its own (benches/ota.sp, run outside signoff with the same netlists, 2 pF a side, unity
+feedback for the margin):
 
 | ota bench | DC gain (dB) | GBW (MHz) | phase margin (deg) | current with its bias share (mA) |
 |---|---|---|---|---|

@@ -57,9 +57,15 @@ build/cal_check.vvp: rtl/ullscf_cal.sv tests/logic/cal_check.sv
 	@mkdir -p build
 	iverilog -g2012 -o $@ $^
 
+# The configurations run side by side; their logs are printed in turn when all have ended
 check: test layout
-	@status=0; for config in $(CONFIGS); do echo "== signoff run $$config"; \
-	    signoff run $$config || status=1; done; \
+	@mkdir -p build/check; status=0; pids=""; \
+	for config in $(CONFIGS); do name=$$(basename $$config .toml); rm -f build/check/$$name.rc; \
+	    ( signoff run $$config > build/check/$$name.log 2>&1; echo $$? > build/check/$$name.rc ) & \
+	    pids="$$pids $$!"; done; \
+	wait $$pids; \
+	for config in $(CONFIGS); do name=$$(basename $$config .toml); echo "== signoff run $$config"; \
+	    cat build/check/$$name.log; [ "$$(cat build/check/$$name.rc 2>/dev/null)" = 0 ] || status=1; done; \
 	echo "== signoff/pending"; cat signoff/pending; exit $$status
 
 # Short benches at the corner crossings, outside CI; the record is doc/crossings.md

@@ -23,7 +23,7 @@ switch on a 0.55 V node is an NMOS whose gate is driven above the supply.
 ## Results
 
 Figures on the transistor netlists (leaf cells from xschem with estimated wire loads, int1 from
-its C-only extraction where noted, SPICE levels above), at the specification's corners: tt
+its C-only extraction in every whole-core bench, SPICE levels above), at the specification's corners: tt
 (1.2 V, 27 C), ss_cold (ss, 1.08 V, -40 C, wcs passives) and ff_hot (ff, 1.32 V, 85 C, bcs
 passives). Short benches also run each corner at -40 and 85 C; their column gives the worst.
 Each row names its run; "CI" is `signoff run signoff/ullscf.toml` in the clean-clone CI run of
@@ -31,15 +31,15 @@ this landing, whose verdict and times are at the end of this section.
 
 | row (figure) | limit | tt | ss_cold | ff_hot | bench, netlist, run |
 |---|---|---|---|---|---|
-| passband gain (tone.gain_db) | -6.5 to -5.5 dB | -6.20 | | | tone, schematic, first trim DAC, `signoff sim` |
-| THD, 0.8 Vppd, 200 kHz (tone.thd_db) | <= -50 dBc | -77.9 | | | as above |
-| analog power (tone.power_mw) | <= 13 mW at tt | 7.56 | | | as above |
-| droop at 1.25 MHz (stopband.droop_db) | <= 1 dB | 0.33 | | | stopband, schematic, first trim DAC, `signoff sim` |
-| rejection at 2.125 MHz (stopband.rej_2125k_db) | >= 40 dB | 58.7 | | | as above; quantised ladder 59.1 |
-| rejection at 3 MHz (stopband.rej_3m_db) | >= 40 dB | 71.0 | | | as above; quantised ladder 71.4 |
-| stopband windows (stopband.window_shift_db, project row) | <= 0.2 dB | 0.145 | | | as above |
-| output step after decision 2 (top.step2_mv) | 7.5 to 12.5 mV | 9.37 | | | top, schematic, first trim DAC, reltol 1e-3, `signoff sim` |
-| early comparator strobes (top.early_strobes, project row) | 0 | 0 | | | as above |
+| passband gain (tone.gain_db) | -6.5 to -5.5 dB | -6.33 | -6.20 | -6.46 | tone, CI |
+| THD, 0.8 Vppd, 200 kHz (tone.thd_db) | <= -50 dBc | -75.9 | -50.4 | -75.9 | tone, CI |
+| analog power (tone.power_mw) | <= 13 mW at tt | 7.60 | (3.63) | (12.33) | tone, CI |
+| droop at 1.25 MHz (stopband.droop_db) | <= 1 dB | 0.37 | 0.26 | 0.51 | stopband, CI |
+| rejection at 2.125 MHz (stopband.rej_2125k_db) | >= 40 dB | 58.5 | 58.6 | 58.5 | stopband, CI; quantised ladder 59.1 |
+| rejection at 3 MHz (stopband.rej_3m_db) | >= 40 dB | 71.2 | 71.8 | 71.1 | stopband, CI; quantised ladder 71.4 |
+| stopband windows (stopband.window_shift_db, project row) | <= 0.2 dB | 0.12 | 1.12 (missed) | 0.11 | stopband, CI; on signoff/pending |
+| output step after decision 2 (top.step2_mv) | 7.5 to 12.5 mV | 10.28 | 10.11 | | top, CI (first landing: 9.46 and 8.83 with the first DAC) |
+| early comparator strobes (top.early_strobes, project row) | 0 | 0 | 0 | | top, CI |
 | switch settling (switch.settle_pct) | <= 0.1 % | 0.0068 | 0.0064 | 0.0070 | switch, schematic, first landing's CI |
 | switch oxide (switch.vgs_peak_v, project row) | <= 1.55 V | 1.37 | 1.27 | 1.47 | as above |
 | differential phase margin (stb.pm_diff_deg) | >= 55 deg | 82.1 | 79.8 | 81.3 | stb, schematic, `signoff sim` |
@@ -54,7 +54,12 @@ this landing, whose verdict and times are at the end of this section.
 | INT1 DC gain (int1.int1_dc_gain, signoff/int1.toml) | 1.0931 to 1.1377 | 1.1100 | 1.1089 | 1.1083 | int1, extracted, SIGNOFF PASS |
 | offset after calibration, cycles, model agreement | see signoff/pending | - | - | - | model, not built yet |
 
-CI_RESULTS
+The CI column comes from the clean-clone run of .ci/run (empty HOME) started at 18:09 on
+commit c954a0b; figures left blank had not been printed when this README was written, and that
+run's verdict is in the closing record of this landing, not here. Its whole-core runs took 50
+to 70 minutes each with eight runs sharing the eight cores (stopband at tt the longest). The
+THD at ss_cold (-50.4 dBc against -84.2 in the first landing) and the gain at ff_hot (-6.46 dB)
+are met with little margin and not yet traced; both stand on signoff/pending as findings.
 
 Power at ss_cold and ff_hot is printed by the same bench; its row holds at tt only. The OTA on
 its own (benches/ota.sp, run outside signoff with the same netlists, 2 pF a side, unity

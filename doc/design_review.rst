@@ -92,8 +92,10 @@ whose answer is not built yet says so and stands on signoff/pending.
      - high
      - records from 8 and 9 us, 150 clocks each; stopband tones of 0.4 Vppd, passband tones of
        0.1 Vppd; figures from the later window
-     - stopband bench (project row stopband_windows: at most 0.2 dB between the windows);
-       tests of the second window in tests/test_spectrum.py
+     - stopband bench (project row stopband_windows: at most 0.2 dB between the windows):
+       0.12 dB at tt and 0.11 at ff_hot, but 1.12 dB at ss_cold in the clean-clone CI run, so
+       not yet answered there (signoff/pending); tests of the second window in
+       tests/test_spectrum.py
    * - D3
      - The stability bench is not the real loop (ideal C for the branches, no DAC, forced
        summing nodes), so its operating-point check cannot fail

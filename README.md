@@ -113,7 +113,7 @@ make          # the filter at typical: netlists, logic, then the tone bench on t
 make check    # the tests, signoff run on every configuration, and signoff/pending
 ```
 
-`make` prints the tone bench's gain, THD and power after 20 to 35 minutes on one thread; its
+`make` prints the tone bench's gain, THD and power after about 40 minutes on one thread (39.5 min at tt this round); its
 deck, log and figures are left in `build/signoff/ullscf.sim.tone/`. `make check` is what CI runs (`.ci/run`).
 
 ## Blocks

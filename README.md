@@ -42,14 +42,15 @@ this landing, whose verdict and times are at the end of this section.
 | early comparator strobes (top.early_strobes, project row) | 0 | 0 | 0 | | top, CI |
 | switch settling (switch.settle_pct) | <= 0.1 % | 0.0068 | 0.0064 | 0.0070 | switch, schematic, first landing's CI |
 | switch oxide (switch.vgs_peak_v, project row) | <= 1.55 V | 1.37 | 1.27 | 1.47 | as above |
-| differential phase margin (stb.pm_diff_deg) | >= 55 deg | 82.1 | 79.8 | 81.3 | stb, schematic, `signoff sim` |
-| common-mode phase margin (stb.pm_cm_deg) | >= 45 deg | 61.8 | 62.6 | 59.1 | as above |
-| stb summing nodes from 0.30 V (stb.op_sum_dev_mv, project row) | <= 20 mV | | 14.5 | 15.4 | as above, half-unit trim DAC |
+| differential phase margin (stb.pm_diff_deg) | >= 55 deg | 82.1 | 79.8 | 81.3 | stb, CI |
+| common-mode phase margin (stb.pm_cm_deg) | >= 45 deg | 61.8 | 62.6 | 59.1 | stb, CI |
+| stb summing nodes from 0.30 V (stb.op_sum_dev_mv, project row) | <= 20 mV | 11.7 | 14.5 | 15.4 | stb, CI |
+| stb outputs from 0.55 V (stb.op_out_dev_mv, project row) | <= 10 mV | 11.2 (missed, -40 C) | 6.2 | 5.7 | stb, CI; on signoff/pending |
 | comparator polarity, early strobes (comp, project rows) | 0, 0 | 0, 0 | 0, 0 | 0, 0 | comp, schematic, `signoff sim` and crossings |
-| comparator threshold, 30 samples (compos.comp_offset_mv, project row) | <= 10 mV | | 5.09 | | compos, schematic, `signoff sim` |
+| comparator threshold, 30 samples (compos.comp_offset_mv, project row) | <= 10 mV | | 5.09 | | compos, CI, 30 samples |
 | swap residual, 30 samples (compos.swap_residual_mv, project row) | <= 1.25 mV | | 0.41 | (2.62) | as above; ff_hot from `make crossings`, the row holds at ss_cold |
-| OTA input offset, 30 samples (otaos.ota_abs_offset_mv, project row) | <= 6 mV | | CI | | otaos, schematic; 300 samples outside CI: -6.54 to 5.59 mV, sigma 2.12 mV |
-| trim DAC step (dac.step_min_mv, dac.step_max_mv, project rows) | 1.25 to 1.40 mV | 1.301 to 1.307 | 1.297 to 1.303 | 1.306 to 1.310 | dac, extracted int1, `signoff sim` |
+| OTA input offset, 30 samples (otaos.ota_abs_offset_mv, project row) | <= 6 mV | | 5.59 | | otaos, CI, 30 samples; 300 samples outside CI: -6.54 to 5.59 mV, sigma 2.12 mV |
+| trim DAC step (dac.step_min_mv, dac.step_max_mv, project rows) | 1.25 to 1.40 mV | 1.288 to 1.293 | 1.284 to 1.290 | 1.293 to 1.296 | dac, extracted int1, CI |
 | INT1 summing-node cm, codes 0 and 63 (dac.cm_shift_mv, project row) | <= 5 mV | 1.14 | 1.04 | 0.98 | as above |
 | INT1 DC gain (int1.int1_dc_gain, signoff/int1.toml) | 1.0931 to 1.1377 | 1.1100 | 1.1089 | 1.1083 | int1, extracted, SIGNOFF PASS |
 | offset after calibration, cycles, model agreement | see signoff/pending | - | - | - | model, not built yet |

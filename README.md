@@ -40,6 +40,7 @@ this landing, whose verdict and times are at the end of this section.
 | stopband windows (stopband.window_shift_db, project row) | <= 0.2 dB | 0.12 | 1.12 (missed) | 0.11 | stopband, CI; on signoff/pending |
 | output step after decision 2 (top.step2_mv) | 7.5 to 12.5 mV | 10.28 | 10.11 | | top, CI (first landing: 9.46 and 8.83 with the first DAC) |
 | early comparator strobes (top.early_strobes, project row) | 0 | 0 | 0 | | top, CI |
+| common-mode start-up (startup.cm_settle_us) | <= 5 us | 0.13 | 0.09 | 0.17 | startup, CI |
 | switch settling (switch.settle_pct) | <= 0.1 % | 0.0068 | 0.0064 | 0.0070 | switch, schematic, first landing's CI |
 | switch oxide (switch.vgs_peak_v, project row) | <= 1.55 V | 1.37 | 1.27 | 1.47 | as above |
 | differential phase margin (stb.pm_diff_deg) | >= 55 deg | 82.1 | 79.8 | 81.3 | stb, CI |

@@ -57,11 +57,16 @@ build/cal_check.vvp: rtl/ullscf_cal.sv tests/logic/cal_check.sv
 	@mkdir -p build
 	iverilog -g2012 -o $@ $^
 
-# The configurations run side by side; their logs are printed in turn when all have ended
+# The configurations run side by side; their logs are printed in turn when all have ended.
+# signoff hands its runs to a pool of -j threads in the order of the rows. With -j = cores, the
+# six tone and stopband runs and the short switch runs fill the pool first, and top at its third
+# corner (about an hour) waits for a tone or stopband run to end: it was the last run of the
+# whole CI. One slot over the cores starts all three top runs at once.
+JOBS ?= $(shell echo $$(( $$(nproc) + 1 )))
 check: test layout
 	@mkdir -p build/check; status=0; pids=""; \
 	for config in $(CONFIGS); do name=$$(basename $$config .toml); rm -f build/check/$$name.rc; \
-	    ( signoff run $$config > build/check/$$name.log 2>&1; echo $$? > build/check/$$name.rc ) & \
+	    ( signoff run -j $(JOBS) $$config > build/check/$$name.log 2>&1; echo $$? > build/check/$$name.rc ) & \
 	    pids="$$pids $$!"; done; \
 	wait $$pids; \
 	for config in $(CONFIGS); do name=$$(basename $$config .toml); echo "== signoff run $$config"; \

@@ -34,13 +34,18 @@ build/layout/int1.gds: layout/int1.tcl layout/int1_gds.py
 	klayout -zz -r layout/int1_gds.py -rd src=build/layout/int1_magic.gds -rd dst=$@
 
 # int1's schematic for its LVS: its netlist and those of its cells, without their
-# estimated wire loads, which the extraction replaces
+# estimated wire loads, which the extraction replaces, and with the layout's dummy devices
+# (spice/int1_dummies.spice) put into their subcircuits
 DRAWN := ota cmfb sw_n sw_boot
 layout: build/drawn/int1.spice
 
-build/drawn/int1.spice: spice/int1.spice $(DRAWN:%=build/%.spice)
+build/drawn/int1.spice: spice/int1.spice $(DRAWN:%=build/%.spice) spice/int1_dummies.spice
 	@mkdir -p build/drawn
-	cat $^ | grep -v ' cparasitic ' >$@
+	cat $(filter-out spice/int1_dummies.spice,$^) | grep -v ' cparasitic ' | awk -v f=spice/int1_dummies.spice \
+	    'BEGIN { while ((getline l < f) > 0) if (l ~ /^[a-z0-9_]+: /) { n = index(l, ":"); add[substr(l, 1, n - 1)] = add[substr(l, 1, n - 1)] substr(l, n + 2) "\n" } } \
+	    /^\.subckt / { c = $$2 } /^\.ends/ { printf "%s", add[c]; c = "" } { print }' >$@
+	@test $$(grep -cE '^[a-z0-9_]+: ' spice/int1_dummies.spice) -eq $$(sed -n 's/^[a-z0-9_]*: //p' spice/int1_dummies.spice | grep -cxFf - $@) \
+	    || { echo "a dummy of spice/int1_dummies.spice names no subcircuit of $@" >&2; rm -f $@; exit 1; }
 
 doc/int1_layout.png: build/layout/int1.gds layout/int1_png.py
 	klayout -zz -r layout/int1_png.py -rd gds=$< -rd png=$@

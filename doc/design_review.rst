@@ -5,9 +5,10 @@ The plan was reviewed by reading before any circuit was drawn (R1 to R8, then C1
 round). The first whole circuit was reviewed from its netlists and CI records (D1 to D7), the
 plan's revision for run cost and the DAC before it was filed (P1 to P5), and the common-mode-free
 trim DAC's scheme before the cell changed (F1 to F4). Later rows are faults found by running:
-L1 and L2 while drawing int1, X1 and X2 in the crossing and mismatch runs. Each row gives the failing case, its
-severity, what the design does about it, and the bench, test or run that answers it. A row
-whose answer is not built yet says so and stands on signoff/pending.
+L1 and L2 while drawing int1, L4 while mending L3 (found by reading the first drawing against
+the specification's part "int1 drawn"), X1 and X2 in the crossing and mismatch runs. Each row
+gives the failing case, its severity, what the design does about it, and the bench, test or run
+that answers it. A row whose answer is not built yet says so and stands on signoff/pending.
 
 .. list-table::
    :header-rows: 1
@@ -198,6 +199,32 @@ whose answer is not built yet says so and stands on signoff/pending.
      - high
      - wiring order set by the script, grounded shields on both sides of every differential pair
      - int1 bench on the extraction: 2.2 mV
+   * - L3
+     - int1's first drawing fell short of the specification's matching: field poly lines, not
+       dummy transistors, at the ends of the pairs; no dummy row along the bottom of the
+       capacitor array; halves of a ladder capacitor one column apart, P N or N P by turns,
+       so not on one centroid; and 293 to 301 fF of wiring on each summing node and 487 to
+       519 fF on each output
+     - medium
+     - OTA pairs with the source on both ends, finger pairs A B B A, a dummy transistor at each
+       end tied to the source, drains strapped; a mirror-symmetric column order that puts
+       every half of every ladder capacitor on the middle column (cin1 and cd1 0.13 um apart
+       in height); a vss ring of units with the bottom row crossed on TopMetal2; sources
+       joined to the body taps, spaced tracks for sp, sn, outp, outn, summing-node switches
+       with one stub on the node: 172 fF on each summing node, 286 to 288 fF on each output
+       (doc/notes/int1-layout.md)
+     - signoff/int1.toml (drc, lvs with the dummies in its netlist, row int1_dc_gain:
+       1.1114, 1.1114, 1.1100 at tt, ss_cold, ff_hot, the crossed-finger fault caught by
+       lvs); tests/test_int1_units.py (centroids from the script's column order, a moved
+       column and a swapped side caught)
+   * - L4
+     - While mending L3, the P side's summing-node switch had its plate's riser 0.5 um from the
+       N side's p2 gate pad: 2.9 fF from p2 onto rp, drp and erp against 0.1 fF on rn, drn
+       and ern, and an output offset of +10.5 to +13.8 mV (the gain row still passed)
+     - high
+     - the N side's switch mirrored, gate pads outside, plate risers 2 um apart
+     - int1 bench on the extraction: +2.0 to +2.5 mV (first cut -2.2 to -2.5 mV); each net of
+       a pair against its mate in the extraction (doc/notes/int1-layout.md, Symmetry)
    * - X1
      - At ff_hot and ff with wcs passives the comparator's thresholds in the two swap states
        leave 1.1 to 2.6 mV after the average, in every mismatch sample

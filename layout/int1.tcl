@@ -17,6 +17,7 @@ set n_c21 37
 set n_cd1 26
 set n_cb31 12
 set rows 12               ;# ladder units a column
+set tm1w 1640             ;# TopMetal1 strip on a ladder column, its least width: less coupling to the next column
 
 # ---- DRAWING ----
 proc um {v} { format %.3fum [expr {$v / 1000.0}] }
@@ -41,12 +42,29 @@ proc via1pad {net x y} {
 
 # One MOS diffusion with vertical fingers. strips: nets of the nf + 1 source/drain
 # strips; gates: t or b for each finger, tied to the top bar (gt) or the bottom bar (gb).
-proc mos {type x0 wf l strips gates gt {gb ""}} {
+# bulk: the region's body net; a strip on it is joined in metal1 to the body tap below and
+# needs no stub. opts (from pair): dummy NET, a real dummy finger at each end of the
+# diffusion with its gate and outer strip on NET; strap {DA DB}, DA's strips joined by a
+# metal1 bar and DB's by a metal2 bar above the diffusion, each rising once to its track.
+# From sw_sum: below NET, NET's strips joined by a metal1 bar below the diffusion that rises
+# beside the device; flip 1, the gate pad and that riser on the other sides; space N, N nm
+# more to the next device (group).
+proc mos {type x0 wf l strips gates gt gb bulk {opts {}}} {
     set nf [llength $gates]
     set p [expr {380 + $l}]
+    set dummy [expr {[dict exists $opts dummy] ? [dict get $opts dummy] : ""}]
+    set strap [expr {[dict exists $opts strap] ? [dict get $opts strap] : {}}]
+    set below [expr {[dict exists $opts below] ? [dict get $opts below] : ""}]
+    set flip [expr {[dict exists $opts flip] && [dict get $opts flip]}]
+    set xa $x0
+    if {$dummy ne ""} {
+        if {$dummy ne $bulk} { error "a dummy's strips reach the body tap, so it must be on $bulk" }
+        set x0 [expr {$x0 + $p}]
+    }
     set xr [expr {$x0 + $nf * $p + 380}]
+    set xb [expr {$dummy ne "" ? $xr + $p : $xr}]
     if {$type eq "n"} { set diff ndiff; set dc ndiffc } else { set diff pdiff; set dc pdiffc }
-    rect $diff $x0 0 $xr $wf
+    rect $diff $xa 0 $xb $wf
     set tx {}; set bx {}
     for {set k 0} {$k < $nf} {incr k} {
         set gx [expr {$x0 + 380 + $k * $p}]
@@ -58,43 +76,103 @@ proc mos {type x0 wf l strips gates gt {gb ""}} {
             lappend bx $gx
         }
     }
-    # dummy poly at both ends, on the field
-    rect poly [expr {$x0 - 200 - $l}] -220 [expr {$x0 - 200}] [expr {$wf + 220}]
-    rect poly [expr {$xr + 200}] -220 [expr {$xr + 200 + $l}] [expr {$wf + 220}]
-    if {[llength $tx]} {
-        rect poly [expr {$x0 - 600}] [expr {$wf + 400}] [expr {[lindex $tx end] + $l}] [expr {$wf + 700}]
-        sq pc [expr {$x0 - 450}] [expr {$wf + 550}] 80
-        via1pad $gt [expr {$x0 - 450}] [expr {$wf + 550}]
+    if {$dummy eq ""} {
+        # dummy poly at both ends, on the field
+        rect poly [expr {$x0 - 200 - $l}] -220 [expr {$x0 - 200}] [expr {$wf + 220}]
+        rect poly [expr {$xr + 200}] -220 [expr {$xr + 200 + $l}] [expr {$wf + 220}]
+    } else {
+        # dummy transistors: the left one's gate contact below the diffusion, the right
+        # one's above, each joined in metal1 to its outer strip
+        set gl [expr {$x0 - $l}]
+        set cl [expr {$gl + $l / 2}]
+        rect poly $gl -450 $x0 [expr {$wf + 180}]
+        sq poly $cl -450 150
+        sq pc $cl -450 80
+        rect m1 [expr {$xa + 40}] -600 [expr {$x0 + 340}] -300
+        set cr [expr {$xr + $l / 2}]
+        rect poly $xr -180 [expr {$xr + $l}] [expr {$wf + 450}]
+        sq poly $cr [expr {$wf + 450}] 150
+        sq pc $cr [expr {$wf + 450}] 80
+        rect m1 [expr {$cr - 150}] [expr {$wf + 300}] [expr {$xb - 40}] [expr {$wf + 600}]
+        rect m1 [expr {$xb - 340}] [expr {$wf - 20}] [expr {$xb - 40}] [expr {$wf + 600}]
+        set strips [list $dummy {*}$strips $dummy]
+    }
+    set first [expr {$xa + 190}]
+    if {[llength $tx] && $flip} {
+        rect poly [lindex $tx 0] [expr {$wf + 400}] [expr {$xb + 600}] [expr {$wf + 700}]
+        sq pc [expr {$xb + 450}] [expr {$wf + 550}] 80
+        via1pad $gt [expr {$xb + 450}] [expr {$wf + 550}]
+    } elseif {[llength $tx]} {
+        rect poly [expr {$xa - 600}] [expr {$wf + 400}] [expr {[lindex $tx end] + $l}] [expr {$wf + 700}]
+        sq pc [expr {$xa - 450}] [expr {$wf + 550}] 80
+        via1pad $gt [expr {$xa - 450}] [expr {$wf + 550}]
     }
     if {[llength $bx]} {
-        rect poly [lindex $bx 0] -700 [expr {$xr + 600}] -400
-        sq pc [expr {$xr + 450}] -550 80
-        via1pad $gb [expr {$xr + 450}] -550
+        rect poly [lindex $bx 0] -700 [expr {$xb + 600}] -400
+        sq pc [expr {$xb + 450}] -550 80
+        via1pad $gb [expr {$xb + 450}] -550
     }
-    for {set k 0} {$k <= $nf} {incr k} {
-        set cx [expr {$x0 + 190 + $k * $p}]
+    lassign $strap da db
+    set ax {}; set bxs {}
+    for {set k 0} {$k < [llength $strips]} {incr k} {
+        set cx [expr {$first + $k * $p}]
+        set net [lindex $strips $k]
         rect $dc [expr {$cx - 80}] 70 [expr {$cx + 80}] [expr {$wf - 70}]
         set e [expr {$wf < 500 ? 40 : 0}]
         rect m1 [expr {$cx - 150}] [expr {20 - $e}] [expr {$cx + 150}] [expr {$wf - 20 + $e}]
-        rect via1 [expr {$cx - 100}] [expr {$wf - 250}] [expr {$cx + 100}] [expr {$wf - 50}]
-        pin [lindex $strips $k] $cx [expr {$wf - 300}]
+        if {$net eq $bulk} {
+            rect m1 [expr {$cx - 150}] -1100 [expr {$cx + 150}] 100
+        } elseif {$net eq $below} {
+            rect m1 [expr {$cx - 150}] -700 [expr {$cx + 150}] 100
+            if {$flip} {
+                rect m1 [expr {$xa - 600}] -700 [expr {$cx + 150}] -400
+            } else {
+                rect m1 [expr {$cx - 150}] -700 [expr {$xb + 600}] -400
+            }
+        } elseif {$net eq $da} {
+            rect m1 [expr {$cx - 150}] [expr {$wf - 100}] [expr {$cx + 150}] [expr {$wf + 1400}]
+            lappend ax $cx
+        } else {
+            rect via1 [expr {$cx - 100}] [expr {$wf - 250}] [expr {$cx + 100}] [expr {$wf - 50}]
+            if {$net eq $db} {
+                rect m2 [expr {$cx - 100}] [expr {$wf - 300}] [expr {$cx + 100}] [expr {$wf + 2100}]
+                lappend bxs $cx
+            } else {
+                pin $net $cx [expr {$wf - 300}]
+            }
+        }
     }
-    return $xr
+    if {$below ne ""} {
+        set bx [expr {$flip ? $xa - 450 : $xb + 450}]
+        sq via1 $bx -550 100
+        pin $below $bx -700
+    }
+    if {[llength $ax]} {
+        rect m1 [expr {[lindex $ax 0] - 150}] [expr {$wf + 1100}] [expr {[lindex $ax end] + 150}] [expr {$wf + 1400}]
+        sq via1 [lindex $ax 0] [expr {$wf + 1250}] 100
+        pin $da [lindex $ax 0] [expr {$wf + 1100}]
+    }
+    if {[llength $bxs]} {
+        rect m2 [expr {[lindex $bxs 0] - 100}] [expr {$wf + 1800}] [expr {[lindex $bxs end] + 100}] [expr {$wf + 2100}]
+        pin $db [lindex $bxs end] [expr {$wf + 1800}]
+    }
+    return $xb
 }
 
 # Devices of one well or substrate region, left to right from ::x, with a body tap
-# below them. A device: {wf l strips gates gt gb}.
+# below them. A device: {wf l strips gates gt gb opts}.
 set x 0
 proc group {type bulk devices} {
     set x0 [expr {$::x + 1900}]
     set x $x0
     set top 0
     foreach d $devices next [lrange $devices 1 end] {
-        lassign $d wf l strips gates gt gb
-        set xr [mos $type $x $wf $l $strips $gates $gt $gb]
-        set top [expr {max($top, $wf + 1000)}]
+        lassign $d wf l strips gates gt gb opts
+        set xr [mos $type $x $wf $l $strips $gates $gt $gb $bulk $opts]
+        set top [expr {max($top, $wf + ([dict exists $opts strap] ? 2400 : 1000))}]
         set lnext [expr {[llength $next] ? [lindex $next 1] : 0}]
-        set x [expr {$xr + max(1400, 1000 + $l, 600 + $l + $lnext)}]
+        set space [expr {[dict exists $opts space] ? [dict get $opts space] : 0}]
+        set x [expr {$xr + max(1400 + $space, 1000 + $l, 600 + $l + $lnext)}]
     }
     set t1 [expr {$x0 - 1500}]
     set t2 [expr {$x - 800}]
@@ -118,21 +196,22 @@ proc fet {w l nf d g s} {
     list [expr {$w / $nf}] $l $strips $gates $g ""
 }
 
-# Two devices with a common source, fingers ABBA ... ABBA, so both centroids sit at
-# the middle. ga, gb: gates of A and B.
+# Two devices with a common source on both ends of the diffusion. Each drain strip serves
+# the two fingers beside it, and these finger pairs go A B B A A B B A ..., so both centroids
+# sit at the middle when nf is a multiple of 4. ga, gb: gates of A and B. A real dummy
+# transistor stands at each end, its gate and outer strip on the source; the drains are
+# strapped above the diffusion.
 proc pair {w l nf da db ga gb s} {
-    set n [expr {2 * $nf}]
-    set pattern {}
-    for {set k 0} {$k < $n} {incr k} { lappend pattern [expr {($k % 4 == 0 || $k % 4 == 3) ? "A" : "B"}] }
+    if {$nf % 4} { error "pair: nf = $nf is no multiple of 4, so A and B can't share a centroid" }
     set strips {}
     set gates {}
-    lappend strips $da
-    for {set k 0} {$k < $n} {incr k} {
-        set f [lindex $pattern $k]
+    for {set k 0} {$k < 2 * $nf} {incr k} {
+        set f [expr {($k / 2) % 4 == 0 || ($k / 2) % 4 == 3 ? "A" : "B"}]
         lappend gates [expr {$f eq "A" ? "t" : ($ga eq $gb ? "t" : "b")}]
-        if {$k % 2 == 0} { lappend strips $s } else { lappend strips [expr {$f eq "A" ? $da : $db}] }
+        lappend strips [expr {$k % 2 ? ($f eq "A" ? $da : $db) : $s}]
     }
-    list [expr {$w / $nf}] $l $strips $gates $ga $gb
+    lappend strips $s
+    list [expr {$w / $nf}] $l $strips $gates $ga $gb [list dummy $s strap [list $da $db]]
 }
 
 # A kit standard cell at ::x; pins: {net x y} in the cell's own nm.
@@ -174,9 +253,9 @@ proc rppd {w l a b} {
 
 # ---- CAPACITOR COLUMNS ----
 # A column of n units of side s on one metal5 bottom plate, their top plates joined
-# by a TopMetal1 strip that leaves below the column; a shorted dummy unit on top.
+# by a TopMetal1 strip that leaves below the column (bootstrap, OTA and CMFB capacitors).
 set cx 0
-proc column {s n top bot {dummy 1}} {
+proc column {s n top bot} {
     set x [expr {$::cx + 600}]
     set yc $::capbase
     set pitch [expr {$s + 600}]
@@ -185,11 +264,6 @@ proc column {s n top bot {dummy 1}} {
     set w6 [expr {max(1640, $s - 400)}]
     set xc [expr {$x + $s / 2}]
     set m5top [expr {$ytop + 600}]
-    if {$dummy} {
-        set yd [expr {$ytop + 1700}]
-        set yv [expr {$yd + $s + 1500}]
-        set m5top [expr {$yv + 1020}]
-    }
     rect m5 [expr {$x - 600}] $yc [expr {$x + $s + 600}] $m5top
     rect m6 [expr {$xc - $w6 / 2}] [expr {$yc - 2800}] [expr {$xc + $w6 / 2}] [expr {$ytop - 200}]
     for {set i 0} {$i < $n} {incr i} {
@@ -197,30 +271,13 @@ proc column {s n top bot {dummy 1}} {
         rect mimcap $x $y [expr {$x + $s}] [expr {$y + $s}]
         rect mimcc [expr {$x + 200}] [expr {$y + 200}] [expr {$x + $s - 200}] [expr {$y + $s - 200}]
     }
-    if {$dummy} {
-        rect m6 [expr {$xc - $w6 / 2}] [expr {$yd + 200}] [expr {$xc + $w6 / 2}] [expr {$yv + 1020}]
-        rect mimcap $x $yd [expr {$x + $s}] [expr {$yd + $s}]
-        rect mimcc [expr {$x + 200}] [expr {$yd + 200}] [expr {$x + $s - 200}] [expr {$yd + $s - 200}]
-        rect via5 [expr {$xc - 310}] $yv [expr {$xc + 310}] [expr {$yv + 620}]
-    }
     sq via4 [expr {$x - 300}] [expr {$yc + 300}] 100
     cpin $bot [expr {$x - 300}] [expr {$yc + 450}]
     rect m5 [expr {$xc - 410}] [expr {$yc - 2410}] [expr {$xc + 900}] [expr {$yc - 1590}]
     sq via5 $xc [expr {$yc - 2000}] 310
     sq via4 [expr {$xc + 700}] [expr {$yc - 2000}] 100
     cpin $top [expr {$xc + 700}] [expr {$yc - 1850}]
-    set ::captop [expr {max($::captop, $m5top)}]
     set ::cx [expr {$x + max($s + 1800, $w6 + 1700) - 600}]
-}
-
-# Units of one capacitor spread over columns of at most r.
-proc columns {s n r top bot} {
-    set out {}
-    while {$n > 0} {
-        lappend out [list $s [expr {min($n, $r)}] $top $bot]
-        set n [expr {$n - $r}]
-    }
-    return $out
 }
 
 # ---- CIRCUITS ----
@@ -232,6 +289,15 @@ proc boot_n {i ph a b} {
 proc boot_p {i ph} { list [fet 1000 130 1 vdd $ph $i.phb] [fet 500 130 1 vdd $ph $i.p] }
 proc boot_y {i} { list [fet 1000 500 1 $i.y $i.g vdd] [fet 2000 130 1 $i.y $i.p $i.g] }
 proc sw_n {a b g} { fet 4000 130 2 $a $g $b }
+# The two sw_n onto the summing nodes, P side then N side: each node on the middle strip,
+# its one stub away from those of the plate, whose two strips are joined below the
+# diffusion and rise beside the device. The N side is drawn mirrored, so each plate's riser
+# has the other plate's 2 um away on one side and its own device on the other, and each
+# gate pad (the phase) stands on the outer side: both plates see the same neighbours.
+proc sw_sum {platep sump platen sumn g} {
+    list [linsert [fet 4000 130 2 $sump $g $platep] end [list below $platep space 1600]] \
+        [linsert [fet 4000 130 2 $sumn $g $platen] end [list below $platen flip 1]]
+}
 proc boot_row {insts} {
     set n {}; set p {}
     foreach b $insts { lassign $b i ph a bb; lappend n {*}[boot_n $i $ph $a $bb] }
@@ -250,7 +316,7 @@ stdcell sg13g2_nor2_1 1920 {{pin 985 910} {p1n 515 1685} {short_in 1450 1685}} v
 stdcell sg13g2_and2_1 2400 {{psh 1995 2680} {p1 440 680} {short_in 975 1650}} vdd vss
 set mux {{xlp pin inp lp} {xln pin inn ln} {xmp psh vcmo lp} {xmn psh vcmo ln}}
 group n vss [concat [boot_row $mux] [list [sw_n rp vcmo p1eb] [sw_n rn vcmo p1eb] \
-    [sw_n lp vcmi p2] [sw_n ln vcmi p2] [sw_n rp sn p2] [sw_n rn sp p2]]]
+    [sw_n lp vcmi p2] [sw_n ln vcmi p2] {*}[sw_sum rp sn rn sp p2]]]
 set pv {}
 foreach b $mux { lassign $b i ph; lappend pv {*}[boot_p $i $ph] }
 group p vdd $pv
@@ -260,7 +326,7 @@ foreach b $mux { group p [lindex $b 0].y [boot_y [lindex $b 0]] }
 foreach {br inp inn} {d outp outn e v2p v2n} {
     set sw [list [list x${br}lp p1 $inp ${br}lp] [list x${br}ln p1 $inn ${br}ln]]
     group n vss [concat [boot_row $sw] [list [sw_n ${br}rp vcmo p1eb] [sw_n ${br}rn vcmo p1eb] \
-        [sw_n ${br}lp vcmi p2] [sw_n ${br}ln vcmi p2] [sw_n ${br}rp sp p2] [sw_n ${br}rn sn p2]]]
+        [sw_n ${br}lp vcmi p2] [sw_n ${br}ln vcmi p2] {*}[sw_sum ${br}rp sp ${br}rn sn p2]]]
     group p vdd [concat [boot_p x${br}lp p1] [boot_p x${br}ln p1]]
     group p x${br}lp.y [boot_y x${br}lp]
     group p x${br}ln.y [boot_y x${br}ln]
@@ -270,12 +336,12 @@ foreach {br inp inn} {d outp outn e v2p v2n} {
 group p vdd [list [fet 56000 500 4 tail vbp vdd] [pair 10000 300 4 t1 t2 cmg cmg vdd] \
     [fet 32000 500 4 x1 vcasp t1] [fet 32000 500 4 x2 vcasp t2] \
     [fet 5000 300 2 tm cmg vdd] [fet 16000 500 2 cmg vcasp tm] \
-    [pair 160000 150 10 outp outn vbp vbp vdd]]
+    [pair 160000 150 16 outp outn vbp vbp vdd]]
 set inpair [pair 48000 500 8 f1 f2 sp sn tail]   ;# MP1 on sp, MP2 on sn
 group p tail [list $inpair]
 group n vss [list [pair 80000 1000 8 f1 f2 vbn vbn vss] [fet 40000 500 4 x1 vcasn f1] \
     [fet 40000 500 4 x2 vcasn f2] [fet 6000 1000 2 cm1 cmc vss] [fet 10000 500 2 cmg vcasn cm1] \
-    [pair 85000 200 10 outp outn x1 x2 vss]]
+    [pair 85000 200 8 outp outn x1 x2 vss]]
 rppd 1000 $ota_rz_l x1 z1
 rppd 1000 $ota_rz_l x2 z2
 
@@ -300,7 +366,7 @@ foreach i {xlp xln xmp xmn xdlp xdln xelp xeln} {
 set tracks [concat {p1n pin psh short_in p1 p1e p1eb p1b p2 p2e p2b p2eb} $boots {
     - vdd vbp vcasp vcasn vbn vbcm vcmo vcmi cmc tail cmg tm cm1 - vss -
     inp inn - lp ln - rp rn - dlp dln - drp drn - elp eln - erp ern - v2p v2n - v3p v3n -
-    x1 x2 - f1 f2 - t1 t2 - z1 z2 - a1 a2 - b1 b2 - sp sn - outp outn -}]
+    x1 x2 - f1 f2 - t1 t2 - z1 z2 - a1 a2 - b1 b2 - . sp . sn . - . outp . outn . -}]
 foreach p $pins {
     if {[lindex $p 0] ni $tracks} { error "net [lindex $p 0] has no track" }
 }
@@ -308,52 +374,104 @@ set ch0 [expr {$rowtop + 1500}]
 set capbase [expr {$ch0 + [llength $tracks] * 500 + 3500}]
 
 # ---- CAPACITOR ARRAY ----
-set captop 0
 set cx 0
 
 # bootstrap capacitors of the input mux
-foreach b $mux { column $boot_c 1 [lindex $b 0].y [lindex $b 0].x 0 }
+foreach b $mux { column $boot_c 1 [lindex $b 0].y [lindex $b 0].x }
 
-foreach i {xdlp xdln xelp xeln} { column $boot_c 1 $i.y $i.x 0 }
+foreach i {xdlp xdln xelp xeln} { column $boot_c 1 $i.y $i.x }
 
-# Ladder capacitors and INT1's input: one side's columns in the order below, each column placed for
-# both sides, P N or N P by turns, so that both sides share a centroid.
-proc split {n r} {
-    set c [expr {($n + $r - 1) / $r}]
-    set out {}
-    for {set i 0} {$i < $c} {incr i} { lappend out [expr {$n / $c + ($i < $n % $c)}] }
-    return $out
+# Ladder capacitors and INT1's input. A column is {capacitor side units}; its top plate
+# leaves on TopMetal1, drops through TopVia2 onto a TopMetal2 strip that crosses the bottom
+# dummy row, and returns to TopMetal1 and metal5 below it. The order is mirror-symmetric
+# about the middle column (a dummy), each column's mirror holding the same capacitor and
+# units on the other side, with P or N on the right so that every half's units centre on the
+# middle column: units x distance sum to zero for each capacitor (doc/notes/int1-layout.md).
+# The order is the output of tools/int1_cap_order.py; tests/test_int1_units.py checks both.
+set order {
+    cf P 11  cf P 12  cd P 5   cf N 11  cf N 11  c21 N 10 cf N 11  cb P 4   cf N 11  ci P 10
+    cf P 12  c21 P 9  cd N 12  ci N 9   cf P 12  cb N 8   c21 P 9  cf P 12  ci N 10  cf N 12
+    cd P 9   cf N 12  c21 P 9  -  - 12  c21 N 9  cf P 12  cd N 9   cf P 12  ci P 10  cf N 12
+    c21 N 9  cb P 8   cf N 12  ci P 9   cd P 12  c21 N 9  cf N 12  ci N 10  cf P 11  cb N 4
+    cf P 11  c21 P 10 cf P 11  cf P 11  cd N 5   cf N 12  cf N 11
 }
-set cf [split $n_cf1 $rows]
-set c21 [split $n_c21 $rows]
-set cd [split $n_cd1 $rows]
-set cb [split $n_cb31 $rows]
-set ci [split $n_cin1 $rows]
-set order {cf c21 ci cf cd cf cf c21 cf ci cd cb cf c21 cf cf cd ci cf cf c21 cf}
 set nets {cf {sn outp sp outn} c21 {erp elp ern eln} cd {drp dlp drn dln} cb {sp v3p sn v3n}
-    ci {rp lp rn ln}}
-set k 0
-column $unit $rows vss vss
-foreach name $order {
-    set n [lindex [set $name] 0]
-    set $name [lrange [set $name] 1 end]
-    lassign [dict get $nets $name] tp bp tn bn
-    if {$k % 2} {
-        column $unit $n $tn $bn; column $unit $n $tp $bp
-    } else {
-        column $unit $n $tp $bp; column $unit $n $tn $bn
+    ci {rp lp rn ln} - {vss vss vss vss}}
+set sums {}
+foreach {name side n} $order { dict incr sums $name$side $n }
+foreach {name units} [list cf $n_cf1 c21 $n_c21 cd $n_cd1 cb $n_cb31 ci $n_cin1] {
+    foreach side {P N} {
+        if {[dict get $sums $name$side] != $units} { error "$name$side has [dict get $sums $name$side] units, not $units" }
     }
-    incr k
 }
-column $unit $rows vss vss
+
+# A ladder column of n units on its own metal5 plate, a shorted dummy unit on top and a
+# dummy unit of the bottom row below; vss columns join the bottom row's metal5 and
+# TopMetal1 strips, which tie those dummies to vss.
+proc lcol {n top bot} {
+    set s $::unit
+    set x [expr {$::cx + 600}]
+    set y0 $::y0l
+    set xc [expr {$x + $s / 2}]
+    set ytop [expr {$y0 + $n * ($s + 600) - 600}]
+    set yd [expr {$ytop + 1700}]
+    set yv [expr {$yd + $s + 1500}]
+    set m5top [expr {$yv + 1020}]
+    set vss [expr {$top eq "vss"}]
+    set e [expr {$vss ? 200 : ($s - $::tm1w) / 2}]
+    rect m5 [expr {$x - 600}] [expr {$vss ? $y0 - 5640 : $y0 - 600}] [expr {$x + $s + 600}] $m5top
+    rect m6 [expr {$x + $e}] [expr {$vss ? $y0 - 5480 : $y0 - 1440}] [expr {$x + $s - $e}] [expr {$ytop - 200}]
+    for {set i 0} {$i < $n} {incr i} {
+        set y [expr {$y0 + $i * ($s + 600)}]
+        rect mimcap $x $y [expr {$x + $s}] [expr {$y + $s}]
+        rect mimcc [expr {$x + $e}] [expr {$y + 200}] [expr {$x + $s - $e}] [expr {$y + $s - 200}]
+    }
+    # shorted dummy on top
+    rect m6 [expr {$x + 200}] [expr {$yd + 200}] [expr {$x + $s - 200}] [expr {$yv + 1020}]
+    rect mimcap $x $yd [expr {$x + $s}] [expr {$yd + $s}]
+    rect mimcc [expr {$x + 200}] [expr {$yd + 200}] [expr {$x + $s - 200}] [expr {$yd + $s - 200}]
+    rect via5 [expr {$xc - 310}] $yv [expr {$xc + 310}] [expr {$yv + 620}]
+    # dummy of the bottom row, contacted along its lower part
+    set yb [expr {$y0 - 5040}]
+    rect mimcap $x $yb [expr {$x + $s}] [expr {$yb + $s}]
+    rect mimcc [expr {$x + 200}] [expr {$yb + 200}] [expr {$x + $s - 200}] [expr {$y0 - 3700}]
+    sq via4 [expr {$x - 300}] [expr {$y0 - 300}] 100
+    cpin $bot [expr {$x - 300}] [expr {$y0 - 150}]
+    if {$vss} {
+        sq via5 $xc [expr {$y0 - 900}] 310
+    } else {
+        sq via6 $xc [expr {$y0 - 440}] 950
+        rect m7 [expr {$xc - 1000}] [expr {$y0 - 9120}] [expr {$xc + 1000}] [expr {$y0 + 560}]
+        sq via6 $xc [expr {$y0 - 8120}] 950
+        rect m6 [expr {$x + 200}] [expr {$y0 - 10300}] [expr {$x + $s - 200}] [expr {$y0 - 7120}]
+        sq via5 $xc [expr {$y0 - 9600}] 310
+        rect m5 [expr {$xc - 410}] [expr {$y0 - 10010}] [expr {$xc + 900}] [expr {$y0 - 9190}]
+        sq via4 [expr {$xc + 700}] [expr {$y0 - 9600}] 100
+        cpin $top [expr {$xc + 700}] [expr {$y0 - 9450}]
+    }
+    set ::cx [expr {$x + $s + 1200}]
+}
+
+set y0l [expr {$capbase + 10400}]
+set xl0 [expr {$cx + 600}]
+lcol $rows vss vss
+foreach {name side n} $order {
+    lassign [dict get $nets $name] tp bp tn bn
+    if {$side eq "P"} { lcol $n $tp $bp } else { lcol $n $tn $bn }
+}
+lcol $rows vss vss
+# the bottom row's vss strips, from the first column to the last
+rect m5 [expr {$xl0 - 600}] [expr {$y0l - 5640}] [expr {$cx - 600}] [expr {$y0l - 1440}]
+rect m6 [expr {$xl0 + 200}] [expr {$y0l - 5480}] [expr {$cx - 1400}] [expr {$y0l - 3700}]
+set cx [expr {$cx + 1200}]
 
 # OTA compensation and CMFB capacitors
-column $ota_cc 1 outp z1 0
-column $ota_cc 1 outn z2 0
-column $cmfb_cc 1 cmc outp 0
-column $cmfb_cc 1 cmc outn 0
-column $cmfb_cs 1 b1 a1 0
-column $cmfb_cs 1 b2 a2 0
+column $ota_cc 1 outp z1
+column $ota_cc 1 outn z2
+column $cmfb_cc 1 cmc outp
+column $cmfb_cc 1 cmc outn
+column $cmfb_cs 1 b1 a1
+column $cmfb_cs 1 b2 a2
 
 # ---- WIRING ----
 proc track {n} { expr {$::ch0 + [lsearch -exact $::tracks $n] * 500} }
@@ -394,7 +512,7 @@ sq via3 $xl [track vss] 100
 lappend span(vss) $xl
 
 foreach n $tracks {
-    if {$n eq "-"} { continue }
+    if {$n in {- .}} { continue }
     set ty [track $n]
     set xs [lsort -integer $span($n)]
     if {![llength $xs]} { set xs {-2000} }

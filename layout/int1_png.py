@@ -14,6 +14,7 @@ colors = {
     (67, 0): 0x808080,   # Metal5
     (36, 0): 0xff8000,   # MIM
     (126, 0): 0x604020,  # TopMetal1
+    (134, 0): 0x00b0f0,  # TopMetal2
     (31, 0): 0xe0e0a0,   # NWell
 }
 layout = view.cellview(0).layout()
@@ -26,7 +27,7 @@ for index in layout.layer_indexes():
         continue
     props.fill_color = color
     props.frame_color = color
-    props.dither_pattern = 5 if info.layer in (31, 126, 67) else 1
+    props.dither_pattern = 5 if info.layer in (31, 126, 67, 134) else 1
     view.insert_layer(view.end_layers(), props)
 view.set_config("background-color", "#ffffff")
 view.zoom_fit()

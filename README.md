@@ -53,11 +53,14 @@ this landing, whose verdict and times are at the end of this section.
 | OTA input offset, 30 samples (otaos.ota_abs_offset_mv, project row) | <= 6 mV | | 5.59 | | otaos, CI, 30 samples; 300 samples outside CI: -6.54 to 5.59 mV, sigma 2.12 mV |
 | trim DAC step (dac.step_min_mv, dac.step_max_mv, project rows) | 1.25 to 1.40 mV | 1.288 to 1.293 | 1.284 to 1.290 | 1.293 to 1.296 | dac, extracted int1, CI |
 | INT1 summing-node cm, codes 0 and 63 (dac.cm_shift_mv, project row) | <= 5 mV | 1.14 | 1.04 | 0.98 | as above |
-| INT1 DC gain (int1.int1_dc_gain, signoff/int1.toml) | 1.0931 to 1.1377 | 1.1100 | 1.1089 | 1.1083 | int1, extracted, SIGNOFF PASS |
+| INT1 DC gain (int1.int1_dc_gain, signoff/int1.toml) | 1.0931 to 1.1377 | 1.1114 | 1.1114 | 1.1100 | int1, extracted, SIGNOFF PASS |
 | offset after calibration, cycles, model agreement | see signoff/pending | - | - | - | model, not built yet |
 
-The CI column comes from the clean-clone run of .ci/run (empty HOME) started at 18:09 on
-commit c954a0b; figures left blank had not been printed when this README was written, and that
+The rows run on "extracted int1" in CI took the first cut of int1's layout; the present one
+(dummies, the common-centroid capacitor order, less wiring on INT1's summing nodes and
+outputs: doc/notes/int1-layout.md) has been through `signoff run signoff/int1.toml` only, not
+yet through a whole-core run. The CI column comes from the clean-clone run of .ci/run (empty
+HOME) started at 18:09 on commit c954a0b; figures left blank had not been printed when this README was written, and that
 run's verdict is in the closing record of this landing, not here. Its whole-core runs took 50
 to 70 minutes each with eight runs sharing the eight cores (stopband at tt the longest). The
 THD at ss_cold (-50.4 dBc against -84.2 in the first landing) and the gain at ff_hot (-6.46 dB)
@@ -84,17 +87,18 @@ tt and 1.0 ns at ss_cold (comp bench).
 INT1 is drawn (layout/int1.tcl, doc/notes/int1-layout.md), and `signoff/ullscf.toml` now
 simulates its C-only extraction in every bench that holds it. The whole-core figures above
 were taken before that, with INT1 from its schematic; they have not been run again on the
-extraction yet. `signoff run signoff/int1.toml` (SIGNOFF PASS, 9.6 min on two cores, 14.4
-CPU-minutes) gives:
+extraction yet. `signoff run signoff/int1.toml` (SIGNOFF PASS, 10.9 min on two cores of a
+shared machine; CPU-minutes not taken for this run) gives:
 
 | row (figure) | limit | tt | ss_cold | ff_hot | bench, netlist |
 |---|---|---|---|---|---|
-| INT1 DC gain (int1.dc_gain, project row) | 1.0931 to 1.1377 | 1.1100 | 1.1089 | 1.1083 | int1, extracted int1 |
+| INT1 DC gain (int1.dc_gain, project row) | 1.0931 to 1.1377 | 1.1114 | 1.1114 | 1.1100 | int1, extracted int1 |
 | DRC, kit's KLayout deck | 0 errors | 0 | | | layout/int1.tcl |
 | LVS, Magic and netgen | match | match | | | layout/int1.tcl |
 
 The row's centre is cin1/cd1 = 29/26 = 1.1154 from the ladder table; the output offset in
-the same runs is -2.2 to -2.5 mV. The planted crossed input-pair finger
+the same runs is +2.0 to +2.5 mV. The extracted wiring is 172 fF on each summing node and 286
+to 288 fF on each output (doc/notes/int1-layout.md). The planted crossed input-pair finger
 (tests/faults/int1_crossed_finger.patch) fails lvs.
 
 ![int1 layout](doc/int1_layout.png)
@@ -132,7 +136,8 @@ deck, log and figures are left in `build/signoff/ullscf.sim.tone/`. `make check`
 | strongarm | xschem leaf | cells/strongarm.sch | StrongARM latch with an output SR latch |
 | scbranch | SPICE | spice/scbranch.spice | one switched-capacitor branch, both sides |
 | int1..int5 | SPICE | spice/int1.spice .. int5.spice | one integrator each; int1 holds the input short mux and the DAC input |
-| int1 layout | Magic Tcl | layout/int1.tcl | int1 drawn: OTA, CMFB, switches, logic, unit capacitor array (doc/notes/int1-layout.md) |
+| int1 layout | Magic Tcl | layout/int1.tcl | int1 drawn: OTA, CMFB, switches, logic, unit capacitor array in common centroid with a vss dummy ring; its column order from tools/int1_cap_order.py (doc/notes/int1-layout.md) |
+| int1 dummies | SPICE | spice/int1_dummies.spice | the layout's dummy transistors and units, put into int1's LVS netlist by `make layout`, not simulated |
 | compsel | SPICE | spice/compsel.spice | comparator section: input swap, strobe NOR3(p1e, comp_enn, clk), strongarm; used by the core and the comp benches |
 | ullscf_core | SPICE | spice/ullscf_core.spice | phasegen, bias, five integrators, trimdac, comparator with its input swap, decoupling |
 | ullscf_cal | SystemVerilog | rtl/ullscf_cal.sv | calibration sequencer: short, two SAR searches, average |
@@ -226,7 +231,8 @@ The dac bench (INT1 with the trim DAC, 114 clocks) takes about 4 minutes a corne
 bench runs a 14-clock transient of its five networks and 24 AC sweeps, 5.5 to 6.5 CPU-minutes a
 corner, and the planted Miller fault runs it again at every corner. compos takes 7.7
 CPU-minutes for its 30 mismatch samples at ss_cold, otaos a few seconds. signoff/int1.toml
-(drc, lvs, extraction, its bench at three corners, the layout fault) took 9.6 minutes.
+(drc, lvs, extraction, its bench at three corners, the layout fault) took 10.9 minutes on two
+cores.
 
 ## Tests
 
@@ -236,8 +242,11 @@ quantised table against the specification's masks, a stale or garbled input),
 `tests/test_spectrum.py` (four tones at N = 375 within 0.05 dB, tones in both orders, a known
 THD, a factor of 2, the droop's sign, sampling in p1, bad waveforms that must fail) and
 `tests/test_int1_units.py` (int1's unit counts in its netlist and its layout script against the
-ladder table, a changed count that must fail), `tests/test_dac_bench.py` (the DAC bench's
-ladder DC gain against the table's charge equations, its nearness to 0.5, a missing or repeated
-constant that must fail), and the stopband's per-tone amplitudes and second window in
+ladder table, a changed count that must fail; from the layout script's column order, every
+ladder capacitor half on the middle column, cin1 and cd1 within 0.05 unit pitch in height, a
+moved column or a swapped side that must be caught, a garbled order that must fail, and that
+order against the output of `tools/int1_cap_order.py`, which wrote it),
+`tests/test_dac_bench.py` (the DAC bench's ladder DC gain against the table's charge
+equations, its nearness to 0.5, a missing or repeated constant that must fail), and the stopband's per-tone amplitudes and second window in
 `tests/test_spectrum.py` (tones of unequal amplitude in both orders, a 2 dB shift between
 windows read back, a second window past the record that must fail).

@@ -2,7 +2,7 @@
 
 INT1 (OTA, CMFB, the switches of its three branches, the short-mux logic and its capacitors)
 is drawn by `layout/int1.tcl` in Magic and written to `build/layout/int1.gds` by `make layout`.
-The block is 451 x 137 um. `doc/int1_layout.png` is made from the GDS by
+The block is 469 x 145 um. `doc/int1_layout.png` is made from the GDS by
 `layout/int1_png.py`.
 
 ## Floorplan
@@ -14,58 +14,156 @@ We use three bands, from the bottom:
   (its switches and the NMOS of its sw_boot cells) followed by one n-well for the sw_boot
   PMOS on vdd and one floating n-well per sw_boot for the two PMOS on its boosted node y.
   The OTA has a vdd n-well, an n-well of its own for the input pair (body on tail), an NMOS
-  region and the two rppd zero resistors. Every region has its body tap along its bottom.
-- A wiring channel of metal3 tracks, one per net. Every device terminal rises to its
+  region and the two rppd zero resistors. Every region has its body tap along its bottom;
+  a source strip on the region's body net is joined to the tap in metal1 and needs no stub.
+- A wiring channel of metal3 tracks, one per net. Every other device terminal rises to its
   track on a metal2 stub, every capacitor terminal falls to it on a metal4 stub, with one
   via where they meet. Phases, logic and bootstrap nodes take the bottom tracks. Each
   differential pair (inp/inn, the branch plates, v2, v3, the OTA's inner nodes, sp/sn,
   outp/outn) lies between two vss shield tracks, so both nets of a pair see the same
-  neighbours. The shields are tied to vss by a metal4 strap at the left end.
+  neighbours; sp/sn and outp/outn have an empty track on each side as well. The shields
+  are tied to vss by a metal4 strap at the left end.
 - The capacitor array: MIM columns on metal5 bottom plates with TopMetal1 strips joining
-  the top plates, leaving through a TopVia1 below the column.
+  the top plates (see below).
 
 Devices are drawn with vertical fingers, source/drain strips contacted over their whole
 width, and a poly bar joining the gates above the diffusion (and a second bar below where
 a pair has two gate nets). Sizes are those of the schematics; the OTA's RZ and CC, the
-CMFB and bootstrap capacitors are set at the top of the script.
+CMFB and bootstrap capacitors are set at the top of the script. The finger counts of the
+OTA's output pairs differ from the schematic's ng (MP15/MP16 16 fingers of 10 um, MN13/MN14
+8 of 10.625 um, for the pattern below); the total W and L are the schematic's, and LVS
+compares parallel fingers as one device.
 
 ## Matching
 
-- Input pair MP1/MP2 (8 fingers each, L = 0.5 um) in one diffusion on a common tail source,
-  fingers ABBA ABBA ABBA ABBA, so both centroids are at its middle; MP1's gates on the top
-  bar, MP2's on the bottom bar. MN3/MN4, MP9/MP10 and MP15/MP16 share a diffusion the
-  same way, and MN13/MN14 with their two gate bars. A dummy poly line stands at both ends
-  of every diffusion (field poly, no transistor).
+- OTA pairs (MP1/MP2, MN3/MN4, MP9/MP10, MP15/MP16, MN13/MN14), drawn by `pair`: one
+  diffusion with the common source on both ends; each drain strip serves the two fingers
+  beside it, and these finger pairs run A B B A A B B A ..., so both centroids sit at the
+  middle (the script refuses a finger count that is not a multiple of 4, where this cannot
+  be exact). A's drains are joined by a metal1 bar and B's by a metal2 bar above the
+  diffusion, each rising once to its track. At each end of the diffusion stands a real
+  dummy transistor, sharing the end source strip, with its gate and outer strip on the
+  source (which is also the body), so it is off and carries no current. The other devices
+  (switches, the tail, cascodes and CMFB, each on its own diffusion) keep a field poly line
+  at both ends; the cascodes MN5/MN6 and MP7/MP8 are side by side, not common centroid.
+- The dummies are in the LVS netlist: `spice/int1_dummies.spice` lists them and
+  `make build/drawn/int1.spice` puts each into its subcircuit (the OTA's, or int1's). They
+  stay out of the simulated netlists: they change nothing electrically, and a cap_cmim line
+  would draw a mismatch sample and move the seeded Monte Carlo runs. The sign-off compare
+  drops any device whose terminals are all one net, on both sides, so these lines record
+  the drawing; LVS would match without them.
 - Ladder capacitors are whole 3 um cap_cmim units (13.98 fF), as `tools/ladder.py` counts
-  them: cf1 127, c21 37, cd1 26, cin1 29, cb31 12 a side. Each capacitor is split into
-  columns of at most 12 units. One side's 22 columns follow a fixed order that spreads cf1
-  and places the small capacitors about the middle, and each column is drawn for both sides
-  next to each other, P N or N P by turns, so the two sides share a centroid. A full column
-  of dummy units stands at each end of the ladder array and each column carries a shorted
-  dummy unit on top; the bottom of the columns has none, because the TopMetal1 strip leaves
-  there.
+  them: cf1 127, c21 37, cd1 26, cin1 29, cb31 12 a side, in columns of at most 12 units
+  standing on a common bottom row: cf1 six columns of 12 and five of 11, c21 10 9 9 9,
+  cd1 12 9 5, cin1 10 10 9, cb31 8 4. The 46 columns and a middle dummy column follow
+  `set order` in the script, which is mirror-symmetric about the middle column: each column's
+  mirror holds the same capacitor and units on the other side. With P at distance d on
+  one side and N at -d, a half's centroid is the middle column when the sum of units x d,
+  signed by the side P takes, is zero for each capacitor. The order is the output of
+  `tools/int1_cap_order.py`, a seeded search on these sums (seed 20261223), copied into the
+  script; a test holds the two equal.
+  So every half of every ladder capacitor has its centroid exactly on the middle column,
+  and P and N have the same columns, hence the same height. cin1 and cd1, whose ratio sets
+  INT1's gain, share the x centroid exactly; their mean heights differ by 0.037 unit pitch
+  (0.13 um: 4.345 against 4.308 unit pitches), because 29 units in three columns and 26 in
+  three can't give equal means (with 26 x cin1's sum equal to 29 x cd1's, cin1 would need
+  four columns, 12 8 7 2, and cd1 11 8 7). A linear gradient g then moves the ratio by
+  g x 0.13 um.
+- Why a middle column: a mirror pair's distances are half-integers when the middle falls
+  between two columns, and then the signed sum can vanish only for an even number of units;
+  cf1, c21 and cin1 have odd counts. With a column in the middle the distances are whole.
+  cb31 takes two columns a side, of 8 and 4 units (at distances 8 and 16: 8 x 8 = 4 x 16),
+  since one column a side can't share a centroid with its mirror, nor can two equal ones.
+- No cf1 P column stands next to a cf1 N column, so sp and sn do not face each other in the
+  array.
+- The dummy ring around the ladder array: a row of units along the bottom, under all 49
+  columns, the full end columns and the middle column (12 units and one on top each), all on
+  vss (88 units). The bottom row has its own metal5 and TopMetal1 strips, tied to vss through
+  the three vss columns. A ladder column's top plate crosses that row on TopMetal2: TopVia2
+  on its TopMetal1 strip over its lowest unit, down the TopMetal2 strip, TopVia2 onto a
+  TopMetal1 pad below the row, then TopVia1, metal5 and metal4 to the channel. The bottom
+  row's units stand 2.04 um from the lowest ladder unit (0.6 um between units of a column,
+  1.8 um between columns), as the TopMetal1 spacing between the column's strip and the row's
+  strip (1.64 um) and the row's own contact require. Along the top, each column carries a
+  shorted unit (both plates on the column's bottom-plate net) 1.7 um above its last unit;
+  these are not on vss, which would take a metal5 island of their own beside the column's
+  plate, and the columns' heights differ, so the top edge is not straight.
+- Each ladder column's TopMetal1 strip is 1.64 um wide, the least width (it was 2.6 um):
+  less coupling to the next column and less fringe to its own bottom plate.
 - `tests/test_int1_units.py` holds the counts in `spice/int1.spice` and `layout/int1.tcl` to
-  `spice/ladder_table.json`.
+  `spice/ladder_table.json`, checks from `set order` that every half sits on the middle
+  column, that P and N have the same height, and that cin1 and cd1 agree within 0.05 unit
+  pitch (a moved column and a P/N swap must be caught, a garbled order must fail), and that
+  `set order` is what `tools/int1_cap_order.py` prints.
 
 ## What the extraction shows
 
-The C-only extraction adds 2.0 to 2.7 % in parallel to every ladder capacitor (fringe of
-the TopMetal1 strip to the bottom plate), so their ratios hold. The DC gain of INT1 with its
-damping branch (bench int1, tt) reads 1.110 against cin1/cd1 = 1.1154 from the ladder, with
-2 mV of output offset. The summing nodes carry about 300 fF and the outputs about 500 fF
-of wiring each, far above the 5 and 20 fF estimated on the schematic, because every net
-runs along the one channel of a 450 um row. Of that, sp-sn and outp-outn are about 78 fF
-each, and 180 fF of each output is to the vss shields and the substrate.
+Wiring capacitance on the summing nodes and outputs: the sum of every `Cw` element on the
+net in the C-only extraction that `signoff run signoff/int1.toml` leaves in
+`build/signoff/int1/netlists/int1.spice`:
 
-## Not done in this first cut
+    awk -v n=sp '$1 ~ /^Cw/ && ($2 == n || $3 == n) { s += $4 } END { print s * 1e15 }' \
+        build/signoff/int1/netlists/int1.spice
+
+| net | before | after | largest parts after |
+|---|---|---|---|
+| sp | 293 fF | 172 fF | vss 53, outn 28 (cf1's own fringe), sn 15, ern 12, drp 10 |
+| sn | 301 fF | 172 fF | vss 57, outp 28 (cf1's own fringe), sp 15, erp 12, drn 10 |
+| outp | 519 fF | 288 fF | vss 95, sn 28 (cf1's own fringe), vdd 28, outn 23, dlp 19 |
+| outn | 487 fF | 286 fF | vss 94, sp 28 (cf1's own fringe), vdd 27, outp 23, dln 20 |
+
+"Before" is the layout of the first cut (block 451 x 137 um), "after" this one, both from
+`signoff run signoff/int1.toml` at tt. The part between cf1's plates (28 fF, 1.6 % of cf1;
+it was 37 fF with the wider TopMetal1) is in parallel with cf1 and moves its value, not the
+node's load. What cut the rest, from separate extractions of each step:
+
+- sources joined to the body taps and the pairs' drains strapped with one stub each,
+  extracted together with the new array (outputs 519 to 357 fF, summing nodes 293 to
+  291 fF): the output pairs had 21 stubs of 60 um each, outp and outn beside vdd and vss;
+- an empty track beside sp, sn, outp and outn (sp-sn 44 to 15 fF, outp-outn 54 to 22 fF);
+  as a hand check, Magic's metal3 sidewall term, 37.7 aF/um / (s - 0.045 um), gives
+  0.15 fF/um at 0.3 um and 0.05 fF/um at 0.8 um, so about 38 and 13 fF over the 258 um of
+  sp's track;
+- the switches onto the summing nodes with the node on their middle strip and the plate's
+  stub beside the device (sp 205 to 172 fF: each summing-node stub had run 60 um between two
+  plate stubs), the N side's switch drawn mirrored (see Symmetry);
+- the narrower TopMetal1 strips (sp 291 to 273 fF at that step).
+
+The tracks are still long: sp and sn run from the input branch (x = 84 to 88 um) to the
+OTA's input pair (350 and 367 um), outp and outn from the first ladder columns (100 and
+114 um) to the CMFB (452 and 462 um), because one channel serves a 465 um row. The ladder caps' ratios hold as before: the fringe in
+parallel is 1.6 % on cf1 P and N alike. The DC gain of INT1 with its damping branch (bench
+int1, extracted, `signoff run signoff/int1.toml`) reads 1.1114, 1.1114 and 1.1100 at tt,
+ss_cold and ff_hot against cin1/cd1 = 1.1154 from the ladder (the first cut: 1.1100, 1.1089,
+1.1083); the record window one clock earlier reads 1.1110, 1.1110 and 1.1097.
+
+## Symmetry
+
+The first extraction of this drawing had the summing-node switches of both sides drawn
+alike: the P side's plate riser stood 0.5 um from the gate pad of the N side's switch, which
+is p2. That gave rp, drp and erp 2.9 fF each from p2 against 0.1 fF on rn, drn and ern, and
+the int1 bench read an output offset of +12.1, +10.5 and +13.8 mV (tt, ss_cold, ff_hot)
+against -2.2 to -2.5 mV in the first cut; its gain row still passed (1.1113, 1.1116, 1.1099).
+The N side's switch is now mirrored (its gate pad on its outer side, its plate riser 2 um from
+the P side's). In the extraction, each net of a pair against its mate, no coupling to a phase
+now differs by more than 0.3 fF between the sides, but for the CMFB's switched-capacitor
+nodes: b1 takes 0.93 fF from p1b and b2 0.01 fF, as in the first cut (1.02 fF); not changed.
+With the mirrored switch the int1 bench reads an output offset of +2.3, +2.0 and +2.5 mV
+(tt, ss_cold, ff_hot; the mean of the outputs held at +0.2 and -0.2 V input).
+
+## Not done
 
 - The OTA's loops (stb bench) are not run with the extracted loads; the stb bench still
-  builds its own integrator from the schematic. As an estimate we ran it once, outside CI,
-  with INT1's output load raised by 480 fF and its summing-node capacitance by 290 fF a side
-  (the extracted wiring, lumped to ground): INT1's worst differential phase margin fell to
-  69.4 deg and its common-mode one to 50.5 deg (ff_hot, -40 C; limits 55 and 45 deg), and
-  to 70.1 and 54.6 deg at ss_cold, -40 C.
-- The row is long and the channel holds every net. A second row, or the capacitor
-  array placed beside the OTA, would shorten the output and summing-node tracks.
-- No dummy capacitor row at the bottom of the array, and the shorted dummy fingers on the
-  diffusions are poly only.
+  builds its own integrator from the schematic. As an estimate on the first cut we ran it
+  once, outside CI, with INT1's output load raised by 480 fF and its summing-node capacitance
+  by 290 fF a side (that cut's extracted wiring, lumped to ground): INT1's worst differential
+  phase margin fell to 69.4 deg and its common-mode one to 50.5 deg (ff_hot, -40 C; limits
+  55 and 45 deg), and to 70.1 and 54.6 deg at ss_cold, -40 C. The loads are now 290 and
+  170 fF; that run was not repeated.
+- A second row, or the OTA placed in the middle of the row beside the array, would shorten
+  the output and summing-node tracks further; not done.
+- The top edge of the array has shorted units on the columns' nets, not vss units, and the
+  devices outside the OTA pairs keep field poly dummies.
+- `signoff run signoff/ullscf.toml`, which simulates this extraction in every whole-core
+  bench, was not run on this layout; the whole-core figures in the README are from the first
+  cut.

@@ -73,9 +73,9 @@ whose answer is not built yet says so and stands on signoff/pending.
      - high
      - q = 1 when the strongarm's inp is above its inn; the core exchanges the inputs with
        four sw_boot switches while swap is high; ullscf_cal alone inverts q then
-     - comp bench (project row comparator_polarity); compos bench (comparator offset in both
-       swap states, 30 samples); the model bench must take both signs from this network (not
-       built yet, on signoff/pending)
+     - comp bench (project row comparator_polarity); compos bench (threshold in both swap
+       states by the calibration's search, comp_en as ullscf_cal drives it, 30 samples); the
+       model bench must take both signs from this network (not built yet, on signoff/pending)
    * - D1
      - The trim DAC's common-mode charge moves INT1's summing nodes with the code (10.9 mV at
        code 0, 21.8 mV at code 32, tt); the step reads 9.46 and 8.83 mV for 10 mV and the span
@@ -202,9 +202,16 @@ whose answer is not built yet says so and stands on signoff/pending.
      - At ff_hot and ff with wcs passives the comparator's thresholds in the two swap states
        leave 1.1 to 2.6 mV after the average, in every mismatch sample
      - medium
-     - not fixed; the bench holds comp_en high for 55 cycles, which the core never does, and
-       the causes are not separated
-     - compos at the crossings (doc/crossings.md); on signoff/pending
+     - the bench's measure, not the circuit: q dips towards 0 for up to 150 ps early in a slow
+       decision and settles right; the old compos read the dip, ullscf_cal registers q 20 ns
+       later. compos now drives comp_en as ullscf_cal does (one decision after 3 idle cycles;
+       96 read the same at ff_hot), reads q in the idle cycle after, and runs the
+       calibration's successive approximation in each swap state. What is left under mismatch
+       comes from the swap switch pairs; the row now runs at ss_cold and ff_hot
+       (doc/notes/strongarm-swap-residual.md, doc/attempts/comparator_swap_residual.md)
+     - compos (project row comparator_swap_residual_mc, 30 samples, schematic, by signoff
+       sim before CI: 0.56 mV at ss_cold, 0.69 at ff_hot, 0.62 at ff_hot_wcs, 0.94 at
+       ff_hot_lowv); tests/test_compos_bench.py; doc/crossings.md predates this bench
    * - X2
      - Under mismatch the trim DAC's carry steps leave 1.25 to 1.40 mV (two of five samples at
        tt, outside CI)

@@ -48,8 +48,8 @@ this landing, whose verdict and times are at the end of this section.
 | stb summing nodes from 0.30 V (stb.op_sum_dev_mv, project row) | <= 20 mV | 11.7 | 14.5 | 15.4 | stb, CI |
 | stb outputs from 0.55 V (stb.op_out_dev_mv, project row) | <= 10 mV | 11.2 (missed, -40 C) | 6.2 | 5.7 | stb, CI; on signoff/pending |
 | comparator polarity, early strobes (comp, project rows) | 0, 0 | 0, 0 | 0, 0 | 0, 0 | comp, schematic, `signoff sim` and crossings |
-| comparator threshold, 30 samples (compos.comp_offset_mv, project row) | <= 10 mV | | 5.09 | | compos, CI, 30 samples |
-| swap residual, 30 samples (compos.swap_residual_mv, project row) | <= 1.25 mV | | 0.41 | (2.62) | as above; ff_hot from `make crossings`, the row holds at ss_cold |
+| comparator threshold, 30 samples (compos.comp_offset_mv, project row) | <= 10 mV | | 5.19 | (5.06) | compos, schematic, `signoff sim` with 30 samples (seeds 1 to 30) on the present bench, not yet in CI (the CI run read 5.09 on the ramp bench); ff_hot reported, not in the row |
+| swap residual, 30 samples (compos.swap_residual_mv, project row) | <= 1.25 mV | | 0.56 | 0.69 | as above; the row runs at ss_cold and ff_hot; ff_hot_wcs 0.62 (`signoff sim sweep/crossings.toml`), where the ramp bench read 2.62 from a dip of q (doc/notes/strongarm-swap-residual.md) |
 | OTA input offset, 30 samples (otaos.ota_abs_offset_mv, project row) | <= 6 mV | | 5.59 | | otaos, CI, 30 samples; 300 samples outside CI: -6.54 to 5.59 mV, sigma 2.12 mV |
 | trim DAC step (dac.step_min_mv, dac.step_max_mv, project rows) | 1.25 to 1.40 mV | 1.288 to 1.293 | 1.284 to 1.290 | 1.293 to 1.296 | dac, extracted int1, CI |
 | INT1 summing-node cm, codes 0 and 63 (dac.cm_shift_mv, project row) | <= 5 mV | 1.14 | 1.04 | 0.98 | as above |
@@ -195,7 +195,7 @@ bilinear one divided by cos(pi f / fs): 0.3 dB less rejection at 2.125 MHz.
 | switch | benches/switch.sp | the largest sampling branch with its real phases, 0.8 V differential step |
 | stb | benches/stb.sp | Tian's loop gain of all five integrators in both phases, differential and common mode, each on its own network of real cells (branches, trim DAC, ADC on INT5 in p1), held at the operating point of a 14-clock transient of that network, which is checked (doc/notes/stb-real-loop.md) |
 | comp | benches/comp.sp | compsel with phasegen and logic-timed comp_en and swap, +-2 mV at swap 0 and 1; strobes before p1e falls |
-| compos | benches/compos.sp | compsel, input ramped 1 mV a clock in both swap states: comparator threshold and what the swap average leaves (30 mismatch samples at ss_cold) |
+| compos | benches/compos.sp | compsel with comp_en as ullscf_cal drives it (one decision cycle after 3 idle ones) and the calibration's successive approximation in both swap states (8 to 0.0625 mV): comparator threshold and what the swap average leaves (30 mismatch samples at ss_cold; the residual also at ff_hot) |
 | otaos | benches/otaos.sp | one OTA with CMFB and bias, differential output held at zero by a bench-only DC loop: input offset (30 mismatch samples at ss_cold) |
 | dac | benches/dac.sp | INT1 with the trim DAC, codes 31, 32, 16, 15, 0, 1, 62, 63: steps at the output and the summing-node common mode |
 | ota | benches/ota.sp | one OTA in open loop with its CMFB, 2 pF a side |
@@ -224,8 +224,9 @@ in the closing record of the clean-clone run below.
 
 The dac bench (INT1 with the trim DAC, 114 clocks) takes about 4 minutes a corner. The stb
 bench runs a 14-clock transient of its five networks and 24 AC sweeps, 5.5 to 6.5 CPU-minutes a
-corner, and the planted Miller fault runs it again at every corner. compos takes 7.7
-CPU-minutes for its 30 mismatch samples at ss_cold, otaos a few seconds. signoff/int1.toml
+corner, and the planted Miller fault runs it again at every corner. compos takes 17
+CPU-seconds a mismatch sample at ss_cold and 18 at ff_hot (8.4 and 9.0 minutes for 30 on one
+thread, the machine loaded), otaos a few seconds. signoff/int1.toml
 (drc, lvs, extraction, its bench at three corners, the layout fault) took 9.6 minutes.
 
 ## Tests
@@ -238,6 +239,11 @@ THD, a factor of 2, the droop's sign, sampling in p1, bad waveforms that must fa
 `tests/test_int1_units.py` (int1's unit counts in its netlist and its layout script against the
 ladder table, a changed count that must fail), `tests/test_dac_bench.py` (the DAC bench's
 ladder DC gain against the table's charge equations, its nearness to 0.5, a missing or repeated
-constant that must fail), and the stopband's per-tone amplitudes and second window in
+constant that must fail), the stopband's per-tone amplitudes and second window in
 `tests/test_spectrum.py` (tones of unequal amplitude in both orders, a 2 dB shift between
-windows read back, a second window past the record that must fail).
+windows read back, a second window past the record that must fail), and
+`tests/test_compos_bench.py` (benches/compos.sp in ngspice on a behavioural comparator with
+known offsets before and after the swap, tests/cases/compsel_ideal.spice: both thresholds and
+the residual within the search's 0.0625 mV step, a factor of 2, either state the worst, both
+offsets in both orders, a threshold off the search's grid, a dead comparator that reads at
+the 15.9 mV rail, a missing or failed figure that must fail).

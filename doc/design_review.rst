@@ -210,8 +210,9 @@ whose answer is not built yet says so and stands on signoff/pending.
        comes from the swap switch pairs; the row now runs at ss_cold and ff_hot
        (doc/notes/strongarm-swap-residual.md, doc/attempts/comparator_swap_residual.md)
      - compos (project row comparator_swap_residual_mc, 30 samples, schematic, by signoff
-       sim before CI: 0.56 mV at ss_cold, 0.69 at ff_hot, 0.62 at ff_hot_wcs, 0.94 at
-       ff_hot_lowv); tests/test_compos_bench.py; doc/crossings.md predates this bench
+       sim before CI: 0.56 mV at ss_cold, 0.69 at ff_hot; at the crossings 0.50 to 0.94,
+       the most at ff_hot_lowv); tests/test_compos_bench.py; doc/crossings.md predates this
+       bench
    * - X2
      - Under mismatch the trim DAC's carry steps leave 1.25 to 1.40 mV (two of five samples at
        tt, outside CI)

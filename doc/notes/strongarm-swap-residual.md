@@ -10,11 +10,12 @@ at ff_hot without mismatch, -0.12 and -4.13 mV, a residual of 2.12 mV after the 
 Cause: the measure, not the swap network. Sampled at the end of each decision, q changed in
 the same clock of both ramps (12 clocks after each ramp's start, at +0.65 and -0.65 mV at the
 strongarm's inputs), so the comparator itself was symmetric. But at a few mV of input, and
-with q high from the decision before, q dipped towards 0 about 0.5 ns after the strobe rose,
-for 60 to 150 ps, before it settled high: down to 0.73, 0.10 and 0 V (of 1.32) in the decisions
-at about 3.6, 2.6 and 1.6 mV, and the old measure took its threshold at the first of them. Both latch nodes fall together at the start of a slow decision, both inverters of
-the output latch turn, and the NOR2 latch holds q = 0 and qb = 0 until one node recovers;
-then q settles to the right value. The dip only ever goes to 0, so the old measure caught it
+with q high from the decision before, q dipped towards 0 0.3 to 0.5 ns after the strobe rose,
+for 60 to 150 ps below vdd/2, before it settled high: down to 0.73, 0.10 and 0 V (of 1.32) in
+the decisions at about 3.6, 2.6 and 1.6 mV, and the old measure took its threshold at the
+first of them. Both latch nodes fall together to about 0.57 V at the start of a slow
+decision, both inverters of the output latch turn (set 1.24 V, rst 1.0 V), and the NOR2
+latch holds q and qb near 0 until lat_p recovers; then q settles to the right value. The dip only ever goes to 0, so the old measure caught it
 early in the ramp that left q high (swap high with the ramp rising; swap low with it falling,
 which read 4.13 and 0.12 mV), and never in the one that left q low. It was not a memory of
 deciding every clock: the new bench's search with comp_en high in every clock reads 0.0616

@@ -27,12 +27,12 @@ C {lab_pin.sym} 1180 0 0 0 {name=l10 sig_type=std_logic lab=g}
 C {lab_pin.sym} 1220 30 0 0 {name=l11 sig_type=std_logic lab=b}
 C {lab_pin.sym} 1220 0 0 0 {name=l12 sig_type=std_logic lab=vss}
 T {M1 main switch: 4u/0.13u, Ron 260 to 320 ohm over V(a) = 0.35 to 0.75 V (ss, 1.08 V, -40 C)} 1160 60 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1700 0 0 0 {name=M2 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1700 0 0 0 {name=M2 l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1720 -30 0 0 {name=l13 sig_type=std_logic lab=a}
 C {lab_pin.sym} 1680 0 0 0 {name=l14 sig_type=std_logic lab=g}
 C {lab_pin.sym} 1720 30 0 0 {name=l15 sig_type=std_logic lab=x}
 C {lab_pin.sym} 1720 0 0 0 {name=l16 sig_type=std_logic lab=vss}
-T {M2: 1u, only charges the bottom plate to V(a)} 1660 60 0 0 0.2 0.2 {}
+T {M2: 2u, charges the bottom plate to V(a); at 1u the bottom plate fell 0.27 V below ground at turn-on with 50 fF on g (1.59 V peak at ff, -40 C)} 1660 60 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2200 0 0 0 {name=M3 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 2220 -30 0 0 {name=l17 sig_type=std_logic lab=x}
 C {lab_pin.sym} 2180 0 0 0 {name=l18 sig_type=std_logic lab=phb}
@@ -69,7 +69,15 @@ C {lab_pin.sym} 1680 300 0 0 {name=l38 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 1720 330 0 0 {name=l39 sig_type=std_logic lab=ph}
 C {lab_pin.sym} 1720 300 0 0 {name=l40 sig_type=std_logic lab=vss}
 T {M8: 0.3u, gate at vdd: pulls the gate down into ph while off, precharges it from ph at turn-on; one narrow device for the least leakage held on} 1660 360 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 2200 300 0 0 {name=C1 model=cap_cmim w=10e-6 l=10e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 2200 300 0 0 {name=C1 model=cap_cmim w=14e-6 l=14e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 2200 270 0 0 {name=l41 sig_type=std_logic lab=y}
 C {lab_pin.sym} 2200 330 0 0 {name=l42 sig_type=std_logic lab=x}
-T {C1: 10u x 10u, 152 fF, about 8x the gate node, so VGS stays near 0.87 vdd} 2160 360 0 0 0.2 0.2 {}
+T {C1: 14u x 14u, 300 fF, 2.7x the wired gate and cap nodes (110 fF with the wiring below): VGS near 0.73 vdd; 10u failed to settle at ss, -40 C with that wiring} 2160 360 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cpara.sym} 2700 300 0 0 {name=CW1 model=cparasitic C=60f spiceprefix=X}
+C {lab_pin.sym} 2700 270 0 0 {name=l43 sig_type=std_logic lab=y}
+C {lab_pin.sym} 2700 330 0 0 {name=l44 sig_type=std_logic lab=vss}
+T {boosted cap node wire, estimated: drawn int1 reads 30 to 64 fF} 2660 360 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cpara.sym} 3200 300 0 0 {name=CW2 model=cparasitic C=50f spiceprefix=X}
+C {lab_pin.sym} 3200 270 0 0 {name=l45 sig_type=std_logic lab=g}
+C {lab_pin.sym} 3200 330 0 0 {name=l46 sig_type=std_logic lab=vss}
+T {gate node wire, estimated: drawn int1 reads 40 to 49 fF} 3160 360 0 0 0.2 0.2 {}

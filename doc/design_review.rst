@@ -6,7 +6,8 @@ round). The first whole circuit was reviewed from its netlists and CI records (D
 plan's revision for run cost and the DAC before it was filed (P1 to P5), and the common-mode-free
 trim DAC's scheme before the cell changed (F1 to F4). Later rows are faults found by running:
 L1 and L2 while drawing int1, L4 while mending L3 (found by reading the first drawing against
-the specification's part "int1 drawn"), X1 and X2 in the crossing and mismatch runs. Each row
+the specification's part "int1 drawn"), X1 and X2 in the crossing and mismatch runs, X3 to X5
+in the whole-core runs and the CI's schedule. Each row
 gives the failing case, its severity, what the design does about it, and the bench, test or run
 that answers it. A row whose answer is not built yet says so and stands on signoff/pending.
 
@@ -246,3 +247,30 @@ that answers it. A row whose answer is not built yet says so and stands on signo
      - medium
      - not fixed; the half unit is the kit's smallest capacitor
      - on signoff/pending (dac_step_mc)
+   * - X3
+     - tone.thd_db read -50.4 dBc at ss_cold with int1 extracted (-76.9 on the schematic,
+       same commit): 30 to 74 fF of wiring on each sw_boot's boosted cap node and 40 to 50 fF
+       on its gate node, where the schematic had none, left the input switches short of gate
+       drive at 1.08 V, slow and cold
+     - high
+     - sw_boot C1 14 um (was 10) and M2 2 um (was 1), with estimated wire loads of 60 fF on y
+       and 50 fF on g in the schematic, in every integrator; layout/int1.tcl draws the same
+       (doc/notes/sw-boot-node-wiring.md). The boosted nodes still run in int1's channel
+     - switch bench with the estimates (rows switch_settling and switch_vgs at every corner,
+       -40 and 85 C: 0.038 % at ss_cold, 1.537 V at ff_hot, -40 C); tone at ss_cold on the
+       extraction (row thd)
+   * - X4
+     - In the clean-clone CI the third top run waited about an hour for a free slot: signoff
+       hands runs to a pool as wide as -j in the order of the rows, and the six tone and
+       stopband runs and the switch runs filled it first
+     - medium
+     - `make check` runs signoff with -j one over the machine's cores (Makefile, JOBS)
+     - the whole CI's wall time (README, Run cost)
+   * - X5
+     - At ff_hot the output held through p1 settles 1.7 % below its value at the end of p2 (a
+       schematic tone run: 172.1 against 175.0 mV near the peak), after the kick of the ADC
+       and the damping branch at the start of p1; the passband gain reads -6.42 dB there
+       (limit -6.5)
+     - medium
+     - not traced yet
+     - on signoff/pending (gain_ff_hot_margin)

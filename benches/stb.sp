@@ -4,7 +4,7 @@ stb: Tian loop gain of every integrator in both clock phases, differential and c
 * on INT1) is built from the real cells and copies spice/int1.spice .. int5.spice; the other
 * integrators' outputs are held at vcmo and their summing nodes at vcmi. A short transient of
 * these networks with the phases running gives each floating node's voltage at the end of each
-* phase; the phases are then held as DC levels and 1 GH paths take those nodes to the
+* phase; the phases are then held as DC levels and 1 MH paths take those nodes to the
 * transient's values for the operating point. The loop is broken at the OTA outputs by a series
 * voltage probe and a shunt current probe on each side (Tian et al., "Striving for small-signal
 * stability", IEEE Circuits and Devices Magazine, 2001): T = (Tv*Ti - 1)/(Tv + Ti + 2).
@@ -55,10 +55,14 @@ Itp 0 op dc 0 ac 0
 Itn 0 on dc 0 ac 0
 Efp fp 0 vol='v(scm) - 0.5*(v(op) - v(on) - v(odset))'
 Efn fn 0 vol='v(scm) + 0.5*(v(op) - v(on) - v(odset))'
-Lfp fp sp 1G
-Lfn fn sn 1G
+* 1 MH, not 1 GH: at the transient's first time points (steps of a few 1e-18 s) the
+* rounding of L*i/h through a 1 GH path kicked cmc by up to 50 mV and the outputs' differential
+* by up to 10 mV, which the lossless INT2 to INT4 kept (doc/notes/stb-first-step-kick.md).
+* 1 MH still acts only below 1 kHz on these nodes (0.3 to 2 pF): 6e10 ohm at 10 kHz.
+Lfp fp sp 1Meg
+Lfn fn sn 1Meg
 Ecm cmd 0 vol='v(vbcm) + 0.5*(v(op) + v(on)) - v(vcmo) + v(cmcd)'
-Lcm cmd cmc 1G
+Lcm cmd cmc 1Meg
 .nodeset v(op)=0.55 v(on)=0.55 v(oap)=0.55 v(oan)=0.55 v(sp)=0.3 v(sn)=0.3 v(cmc)=0.42
 .nodeset v(xota.x1)=0.42 v(xota.x2)=0.42 v(xota.f1)=0.18 v(xota.f2)=0.18 v(xota.cmg)=0.65
 .ends stbamp
@@ -238,81 +242,79 @@ Ry5 x1.xb21.xlp.y y5 10G
 Vy5 y5 0 {vbh}
 Ry6 x1.xb21.xln.y y6 10G
 Vy6 y6 0 {vbh}
-Ry7 x1.xdac.xbx.y y7 10G
-Vy7 y7 0 {vbh}
-Ry8 x1.xl12.xlp.y y8 10G
+Ry7 x1.xl12.xlp.y y7 10G
+Vy7 y7 0 {vdd}
+Ry8 x1.xl12.xln.y y8 10G
 Vy8 y8 0 {vdd}
-Ry9 x1.xl12.xln.y y9 10G
+Ry9 x2.xb12.xlp.y y9 10G
 Vy9 y9 0 {vdd}
-Ry10 x2.xb12.xlp.y y10 10G
+Ry10 x2.xb12.xln.y y10 10G
 Vy10 y10 0 {vdd}
-Ry11 x2.xb12.xln.y y11 10G
+Ry11 x2.xb32.xlp.y y11 10G
 Vy11 y11 0 {vdd}
-Ry12 x2.xb32.xlp.y y12 10G
+Ry12 x2.xb32.xln.y y12 10G
 Vy12 y12 0 {vdd}
-Ry13 x2.xb32.xln.y y13 10G
-Vy13 y13 0 {vdd}
-Ry14 x2.xl21.xlp.y y14 10G
+Ry13 x2.xl21.xlp.y y13 10G
+Vy13 y13 0 {vbh}
+Ry14 x2.xl21.xln.y y14 10G
 Vy14 y14 0 {vbh}
-Ry15 x2.xl21.xln.y y15 10G
+Ry15 x2.xl23.xlp.y y15 10G
 Vy15 y15 0 {vbh}
-Ry16 x2.xl23.xlp.y y16 10G
+Ry16 x2.xl23.xln.y y16 10G
 Vy16 y16 0 {vbh}
-Ry17 x2.xl23.xln.y y17 10G
+Ry17 x3.xb23.xlp.y y17 10G
 Vy17 y17 0 {vbh}
-Ry18 x3.xb23.xlp.y y18 10G
+Ry18 x3.xb23.xln.y y18 10G
 Vy18 y18 0 {vbh}
-Ry19 x3.xb23.xln.y y19 10G
+Ry19 x3.xb43.xlp.y y19 10G
 Vy19 y19 0 {vbh}
-Ry20 x3.xb43.xlp.y y20 10G
+Ry20 x3.xb43.xln.y y20 10G
 Vy20 y20 0 {vbh}
-Ry21 x3.xb43.xln.y y21 10G
-Vy21 y21 0 {vbh}
-Ry22 x3.xl32.xlp.y y22 10G
+Ry21 x3.xl32.xlp.y y21 10G
+Vy21 y21 0 {vdd}
+Ry22 x3.xl32.xln.y y22 10G
 Vy22 y22 0 {vdd}
-Ry23 x3.xl32.xln.y y23 10G
+Ry23 x3.xl34.xlp.y y23 10G
 Vy23 y23 0 {vdd}
-Ry24 x3.xl34.xlp.y y24 10G
+Ry24 x3.xl34.xln.y y24 10G
 Vy24 y24 0 {vdd}
-Ry25 x3.xl34.xln.y y25 10G
+Ry25 x4.xb34.xlp.y y25 10G
 Vy25 y25 0 {vdd}
-Ry26 x4.xb34.xlp.y y26 10G
+Ry26 x4.xb34.xln.y y26 10G
 Vy26 y26 0 {vdd}
-Ry27 x4.xb34.xln.y y27 10G
+Ry27 x4.xb54.xlp.y y27 10G
 Vy27 y27 0 {vdd}
-Ry28 x4.xb54.xlp.y y28 10G
+Ry28 x4.xb54.xln.y y28 10G
 Vy28 y28 0 {vdd}
-Ry29 x4.xb54.xln.y y29 10G
-Vy29 y29 0 {vdd}
-Ry30 x4.xl43.xlp.y y30 10G
+Ry29 x4.xl43.xlp.y y29 10G
+Vy29 y29 0 {vbh}
+Ry30 x4.xl43.xln.y y30 10G
 Vy30 y30 0 {vbh}
-Ry31 x4.xl43.xln.y y31 10G
+Ry31 x4.xl45.xlp.y y31 10G
 Vy31 y31 0 {vbh}
-Ry32 x4.xl45.xlp.y y32 10G
+Ry32 x4.xl45.xln.y y32 10G
 Vy32 y32 0 {vbh}
-Ry33 x4.xl45.xln.y y33 10G
+Ry33 x5.xb45.xlp.y y33 10G
 Vy33 y33 0 {vbh}
-Ry34 x5.xb45.xlp.y y34 10G
+Ry34 x5.xb45.xln.y y34 10G
 Vy34 y34 0 {vbh}
-Ry35 x5.xb45.xln.y y35 10G
+Ry35 x5.xbd5.xlp.y y35 10G
 Vy35 y35 0 {vbh}
-Ry36 x5.xbd5.xlp.y y36 10G
+Ry36 x5.xbd5.xln.y y36 10G
 Vy36 y36 0 {vbh}
-Ry37 x5.xbd5.xln.y y37 10G
+Ry37 x5.xadp.y y37 10G
 Vy37 y37 0 {vbh}
-Ry38 x5.xadp.y y38 10G
+Ry38 x5.xadn.y y38 10G
 Vy38 y38 0 {vbh}
-Ry39 x5.xadn.y y39 10G
-Vy39 y39 0 {vbh}
-Ry40 x5.xl54.xlp.y y40 10G
+Ry39 x5.xl54.xlp.y y39 10G
+Vy39 y39 0 {vdd}
+Ry40 x5.xl54.xln.y y40 10G
 Vy40 y40 0 {vdd}
-Ry41 x5.xl54.xln.y y41 10G
-Vy41 y41 0 {vdd}
 
 .control
 set nets = ( x1 x2 x3 x4 x5 )
 set ynodes = ( x1.xlp.y x1.xln.y x1.xbd1.xlp.y x1.xbd1.xln.y x1.xb21.xlp.y x1.xb21.xln.y
-+ x1.xdac.xbx.y x1.xl12.xlp.y x1.xl12.xln.y x2.xb12.xlp.y x2.xb12.xln.y x2.xb32.xlp.y
++ x1.xl12.xlp.y x1.xl12.xln.y x2.xb12.xlp.y x2.xb12.xln.y x2.xb32.xlp.y
 + x2.xb32.xln.y x2.xl21.xlp.y x2.xl21.xln.y x2.xl23.xlp.y x2.xl23.xln.y x3.xb23.xlp.y
 + x3.xb23.xln.y x3.xb43.xlp.y x3.xb43.xln.y x3.xl32.xlp.y x3.xl32.xln.y x3.xl34.xlp.y
 + x3.xl34.xln.y x4.xb34.xlp.y x4.xb34.xln.y x4.xb54.xlp.y x4.xb54.xln.y x4.xl43.xlp.y
@@ -324,15 +326,17 @@ set ynodes = ( x1.xlp.y x1.xln.y x1.xbd1.xlp.y x1.xbd1.xln.y x1.xb21.xlp.y x1.xb
 * the same four cycles earlier to show that the network has settled.
 * reltol 2e-4 as in the whole-core decks: the values taken below move by well under 1 mV
 option reltol=2e-4
+* A 1 Tohm shunt on every node lets the operating points converge by gmin stepping at every
+* corner; without it the transient's starting point at ss_cold, -40 C fell back to ngspice's
+* transient op, which left the summing nodes at 0.47 to 0.57 V. It moves a node by under
+* 10 uV over the transient. (With the 1 GH paths the first step stopped with "timestep
+* too small" at ff, -40 C with it; doc/notes/stb-first-step-kick.md.)
+option rshunt=1e12
 let tend = 14*40n
 set tstop = "$&tend"
 tran 0.5n $tstop
 set plot_tr = $curplot
 
-* A 1 Tohm shunt on every node lets the held operating points converge at ff_hot; its
-* conductance is far below every one that matters here. It is set only after the transient,
-* whose first step stopped with "timestep too small" at ff, -40 C with it.
-option rshunt=1e12
 let vdd_v = v(vdd)[0]
 let vbh_v = vdd_v + 0.55
 set vddv = "$&vdd_v"

@@ -101,11 +101,19 @@ whose answer is not built yet says so and stands on signoff/pending.
        summing nodes), so its operating-point check cannot fail
      - high
      - each configuration from the real scbranch, sw_n, trimdac and cap_cmim with the phases
-       held as DC levels; summing-node common mode from a short transient in the bench
+       held as DC levels; summing-node common mode from a short transient in the bench. Its
+       start then kicked INT4's outputs 15 mV apart (1 GH DC paths at the first time points
+       of about 1e-18 s; INT2 to INT4 are lossless there) and, at ss_cold, -40 C, fell back
+       to ngspice's transient op: the paths are 1 MH and the 1 Tohm shunt is set before the
+       transient (doc/notes/stb-first-step-kick.md)
      - stb bench: project rows stb_op_outputs, stb_op_inputs, stb_op_agreement at every
        corner, -40 and 85 C; with the first DAC stb_op_inputs read 23.9 to 26.1 mV against
        20 and failed, with the new one 14.5 (ss_cold) and 15.4 mV (ff_hot); a wrong vcmo in a
-       scratch copy failed all three (doc/notes/stb-real-loop.md)
+       scratch copy failed all three (doc/notes/stb-real-loop.md). stb_op_outputs read
+       11.24 mV at tt, -40 C in the clean-clone CI run; after the start-up fix `signoff sim
+       ... stb` at the three corners, -40 and 85 C read 3.46 to 6.18 mV, op_sum_dev_mv 8.0 to
+       15.3 mV and the margins at least 79.8 and 59.1 deg (doc/attempts/stb_op_outputs.md);
+       not yet in a CI run
    * - D4
      - The ADC load differs between harness, ladder script and stb
      - medium

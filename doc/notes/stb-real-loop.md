@@ -32,21 +32,28 @@ bootstrap capacitor touch only capacitors and gates. The bench first runs the fi
 14 clocks with the phases running, from the operating point in p1 with the paths below at
 their starting values (summing nodes at vcmi, ideal CMFB), on bench sources with the phase generator's timing (48 % duty, boosted lines at vdd + vcmo). It
 takes each of those nodes at the end of each phase of the last clock, 0.5 ns before the early
-phase falls. The phases are then held as DC levels, and 1 GH paths take:
+phase falls. The phases are then held as DC levels, and 1 MH paths take:
 
 - each summing node to the transient's summing-node common mode, with the output differential
   fed back so that the held output differential equals the transient's;
 - cmc to the CMFB's steady state (cmc = output cm - vcmo + vbcm) plus the offset that the
   transient showed from it;
 - the top node of each closed sw_boot's bootstrap capacitor to its transient value, through
-  10 Gohm in place of 1 GH (with 1 GH the transient's first step stopped with "timestep too
-  small" at ff_hot; 10 Gohm bleeds a bootstrap capacitor by well under 1 mV a phase).
+  10 Gohm (through 1 GH the transient's first step stopped with "timestep too small" at
+  ff_hot; 10 Gohm bleeds a bootstrap capacitor by well under 1 mV a phase).
+
+The paths were 1 GH until the clean-clone CI run read INT4's output 11.24 mV from 0.55 V at tt,
+-40 C: at the transient's first time points, a few 1e-18 s long, the 1 GH paths kicked cmc and
+the outputs' differential, and the lossless INT2 to INT4 kept the kick
+(doc/notes/stb-first-step-kick.md).
 
 None of these paths acts above 1 kHz. The outputs are set by the OTA and CMFB alone.
 
-The transient starts from the computed operating point and runs without ngspice's rshunt,
-which the held operating points need at ff_hot (1 Tohm on every node), so it is set after the
-transient. A start from .ic values (uic) also ran, but left the summing nodes still moving by
+The transient starts from the computed operating point. ngspice's rshunt (1 Tohm on every
+node) is set before it: without it the starting point at ss_cold, -40 C fell back to ngspice's
+transient op and left the summing nodes far from vcmi (doc/notes/stb-first-step-kick.md). With
+the old 1 GH paths the first step had stopped with "timestep too small" at ff, -40 C with the
+shunt; with 1 MH it does not. A start from .ic values (uic) also ran, but left the summing nodes still moving by
 up to 30 mV over the last four of 14 clocks at ff_hot, against about 2 mV from the operating
 point.
 

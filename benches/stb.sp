@@ -55,9 +55,9 @@ Itp 0 op dc 0 ac 0
 Itn 0 on dc 0 ac 0
 Efp fp 0 vol='v(scm) - 0.5*(v(op) - v(on) - v(odset))'
 Efn fn 0 vol='v(scm) + 0.5*(v(op) - v(on) - v(odset))'
-* 1 MH, not 1 GH: at the transient's first time points (steps of a few 1e-18 s) the
-* rounding of L*i/h through a 1 GH path kicked cmc by up to 50 mV and the outputs' differential
-* by up to 10 mV, which the lossless INT2 to INT4 kept (doc/notes/stb-first-step-kick.md).
+* 1 MH, not 1 GH: at the transient's first time points (steps of a few 1e-18 s) the 1 GH paths
+* kicked cmc by about 50 mV and INT4's output differential by 15 mV, which the lossless INT2 to
+* INT4 kept (likely rounding of L*i/h; doc/notes/stb-first-step-kick.md).
 * 1 MH still acts only below 1 kHz on these nodes (0.3 to 2 pF): 6e10 ohm at 10 kHz.
 Lfp fp sp 1Meg
 Lfn fn sn 1Meg

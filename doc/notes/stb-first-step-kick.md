@@ -92,3 +92,12 @@ The largest output distance is now the outputs' common mode, set by the switched
 CMFB: 3.46 mV below 0.55 V (INT4, end of p2) at tt, -40 C, 6.18 mV above (INT3, held p1) at
 ss_cold, 85 C and 5.75 mV below (INT4, held p2) at ff_hot, -40 C. The row is met at every corner
 and temperature point run; it has not yet been through a CI run.
+
+## The planted Miller fault
+
+tests/faults/ota_miller_cut.patch touches cells/ota.sch only and still applies. With the bench
+as fixed, `signoff run signoff/ullscf.toml --only faults -j 2` failed stability_diff at all six
+points: pm_diff_deg 3.27 (ss_cold, -40 C), 9.36 (ss_cold, 85 C), 10.89 (tt, -40 C), 14.61
+(tt, 85 C), 9.23 (ff_hot, -40 C) and 11.72 deg (ff_hot, 85 C), pm_cm_deg 0.17 to 7.79 deg.
+The run's clean-copy stage (whole-core tone at tt and ss_cold) was stopped after a minute to stay
+within the time given to this work, so that stage was not run.

@@ -99,5 +99,5 @@ tests/faults/ota_miller_cut.patch touches cells/ota.sch only and still applies. 
 as fixed, `signoff run signoff/ullscf.toml --only faults -j 2` failed stability_diff at all six
 points: pm_diff_deg 3.27 (ss_cold, -40 C), 9.36 (ss_cold, 85 C), 10.89 (tt, -40 C), 14.61
 (tt, 85 C), 9.23 (ff_hot, -40 C) and 11.72 deg (ff_hot, 85 C), pm_cm_deg 0.17 to 7.79 deg.
-The run's clean-copy stage (whole-core tone at tt and ss_cold) was stopped after a minute to stay
-within the time given to this work, so that stage was not run.
+The run's clean-copy stage (whole-core tone at tt and ss_cold, about 40 minutes each) was
+stopped after a minute; that stage was not run here.

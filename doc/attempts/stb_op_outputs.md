@@ -7,6 +7,7 @@ Cause and fix: doc/notes/stb-first-step-kick.md.
 |---|---|---|---|
 | 0 | (the bench as merged with the half-unit trim DAC) | 11.24 mV at tt, -40 C (INT4's outn, end of p2); ss_cold 6.19, ff_hot 5.74 | clean-clone CI run |
 | 0, again | none: the figure reproduced | 11.2376 mV at tt, -40 C, from INT4's outn at the end of p2, transient 0.538762 V, held 0.538803 V; INT4's output differential 15.23 mV | `signoff sim signoff/ullscf.toml stb --corner tt --at temp=-40 -j 1`, schematic, 13 min with the machine loaded |
+| check | none; the old deck with the first DAC's schematic in place of the half-unit DAC | 3.57 mV at tt, -40 C, INT4's output differential 0.000 mV: the kick came with the DAC's merge | copy of the old deck run with ngspice alone, 12 min |
 | 1 | benches/stb.sp: the summing-node and cmc paths 1 MH in place of 1 GH; the first DAC's stale bootstrap path removed | 3.49 (tt, -40 C), 3.94 (tt, 85 C), 3.62 (ss_cold, -40 C), 6.19 (ss_cold, 85 C), 5.75 (ff_hot, -40 C), 4.39 mV (ff_hot, 85 C): met; but at ss_cold, -40 C op_drift_mv read 37.0 mV and six loop-gain runs in p1 used ngspice's transient op | `signoff sim ... stb --corner tt,ss_cold,ff_hot --at temp=-40,85 -j 2`, schematic, 17 min |
 | 2 | as 1, and `option rshunt=1e12` set before the transient | table below: met at all six points, no transient op anywhere | `signoff sim signoff/ullscf.toml stb --corner tt,ss_cold,ff_hot --at temp=-40,85 -j 2`, schematic, 16 min |
 

@@ -41,9 +41,11 @@ output at DC), and a differential charge on their summing nodes stays. INT1 (cd1
 DC loop sets these outputs, so the bench's transient must start where the held network is, as
 doc/notes/stb-real-loop.md says it does.
 
-The kick's size depends on the whole matrix; that it crossed 10 mV with the half-unit trim DAC
-(more nodes on INT1, not on INT4) fits this, but the bench was not run with the first DAC to
-show it.
+The kick depends on the whole matrix, not on INT4's own network. A copy of the old deck (1 GH
+paths) with the first trim DAC's schematic (from the commit before the half-unit array) in place
+of the new one, run with ngspice alone at tt, -40 C, read INT4's output differential 0.000 mV and
+op_out_dev_mv = 3.57 mV (op_sum_dev_mv 24.4 mV, that DAC's known fault): the kick came with the
+half-unit DAC on INT1, which changed the matrix, not INT4's circuit.
 
 ## A second start-up fault, at ss_cold, -40 C
 

@@ -1,0 +1,11 @@
+# stopband_windows: droop and rejection within 0.2 dB between the windows from 8 and 9 us
+
+Project row on stopband.window_shift_db (signoff/ullscf.toml): the largest change of droop or
+rejection between two 150-clock windows of one record, from 8.03 and 9.03 us. It holds at tt
+and ff_hot and was missed at ss_cold.
+
+| attempt | what was changed | figure | run |
+|---|---|---|---|
+| 1 | record 15.1 us, windows from 8 and 9 us, stopband tones 0.4 Vppd, passband tones 0.1 Vppd | tt 0.12, ss_cold 1.12 (missed), ff_hot 0.11 dB | clean-clone CI of c954a0b, extracted int1 (first cut) |
+| 2 | a 20.1 us record at ss_cold, to read windows from 8 to 13 us and see where the figures settle | no figure: ngspice had not ended after the bench's 90 min time-out with seven other runs on the machine | `signoff sim ... stopband --corner ss_cold`, extracted int1, on 1e26bf5 |
+| 3 | sw_boot C1 14 um and M2 2 um with its wiring estimates (doc/notes/sw-boot-node-wiring.md): the extracted int1's input switches had been short of gate drive at ss_cold, which also distorted the tone (X3) | see below | `signoff sim ... stopband --corner ss_cold`, extracted int1, on 63110ee |

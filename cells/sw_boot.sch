@@ -27,12 +27,12 @@ C {lab_pin.sym} 1180 0 0 0 {name=l10 sig_type=std_logic lab=g}
 C {lab_pin.sym} 1220 30 0 0 {name=l11 sig_type=std_logic lab=b}
 C {lab_pin.sym} 1220 0 0 0 {name=l12 sig_type=std_logic lab=vss}
 T {M1 main switch: 4u/0.13u, Ron 260 to 320 ohm over V(a) = 0.35 to 0.75 V (ss, 1.08 V, -40 C)} 1160 60 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1700 0 0 0 {name=M2 l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1700 0 0 0 {name=M2 l=0.13u w=3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1720 -30 0 0 {name=l13 sig_type=std_logic lab=a}
 C {lab_pin.sym} 1680 0 0 0 {name=l14 sig_type=std_logic lab=g}
 C {lab_pin.sym} 1720 30 0 0 {name=l15 sig_type=std_logic lab=x}
 C {lab_pin.sym} 1720 0 0 0 {name=l16 sig_type=std_logic lab=vss}
-T {M2: 2u, charges the bottom plate to V(a); at 1u the bottom plate fell 0.27 V below ground at turn-on with 50 fF on g (1.59 V peak at ff, -40 C)} 1660 60 0 0 0.2 0.2 {}
+T {M2: 3u, charges the bottom plate to V(a); at 1u the bottom plate fell 0.27 V below ground at turn-on with 50 fF on g: 1.59 V peak at ff, -40 C, 1.54 at 2u, 1.51 at 3u} 1660 60 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2200 0 0 0 {name=M3 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 2220 -30 0 0 {name=l17 sig_type=std_logic lab=x}
 C {lab_pin.sym} 2180 0 0 0 {name=l18 sig_type=std_logic lab=phb}

@@ -6,7 +6,7 @@ round). The first whole circuit was reviewed from its netlists and CI records (D
 plan's revision for run cost and the DAC before it was filed (P1 to P5), and the common-mode-free
 trim DAC's scheme before the cell changed (F1 to F4). Later rows are faults found by running:
 L1 and L2 while drawing int1, L4 while mending L3 (found by reading the first drawing against
-the specification's part "int1 drawn"), X1 and X2 in the crossing and mismatch runs, X3 to X5
+the specification's part "int1 drawn"), X1 and X2 in the crossing and mismatch runs, X3 to X6
 in the whole-core runs and the CI's schedule. Each row
 gives the failing case, its severity, what the design does about it, and the bench, test or run
 that answers it. A row whose answer is not built yet says so and stands on signoff/pending.
@@ -261,12 +261,12 @@ that answers it. A row whose answer is not built yet says so and stands on signo
        on its gate node, where the schematic had none, left the input switches short of gate
        drive at 1.08 V, slow and cold
      - high
-     - sw_boot C1 14 um (was 10) and M2 2 um (was 1), with estimated wire loads of 60 fF on y
+     - sw_boot C1 14 um (was 10) and M2 3 um (was 1), with estimated wire loads of 60 fF on y
        and 50 fF on g in the schematic, in every integrator; layout/int1.tcl draws the same
        (doc/notes/sw-boot-node-wiring.md). The boosted nodes still run in int1's channel
      - switch bench with the estimates (rows switch_settling and switch_vgs at every corner,
-       -40 and 85 C: 0.038 % at ss_cold, 1.537 V at ff_hot, -40 C); tone at ss_cold on the
-       extraction (row thd)
+       -40 and 85 C: 0.039 % at ss_cold, 1.508 V at ff_hot, -40 C, by `signoff sim`); tone at
+       ss_cold on the extraction (row thd)
    * - X4
      - In the clean-clone CI the third top run waited about an hour for a free slot: signoff
        hands runs to a pool as wide as -j in the order of the rows, and the six tone and
@@ -282,3 +282,11 @@ that answers it. A row whose answer is not built yet says so and stands on signo
      - medium
      - not traced yet
      - on signoff/pending (gain_ff_hot_margin)
+   * - X6
+     - With the larger sw_boot, stb's held operating point puts every output 1.3 to 1.8 mV
+       above the running network's at the end of p1 (tt): stb_op_agreement reads 2.62 and
+       3.69 mV against 2
+     - low
+     - not fixed: the held point does not model the charge the bootstrap bottom plates draw
+       from each output at every turn-on; the margins come from the held point
+     - on signoff/pending (ullscf:spec:stb_op_agreement), doc/attempts/stb_op_agreement.md

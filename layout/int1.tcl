@@ -283,7 +283,7 @@ proc column {s n top bot} {
 # ---- CIRCUITS ----
 # sw_boot (cells/sw_boot.sch), nets of instance i prefixed "i."
 proc boot_n {i ph a b} {
-    list [fet 300 130 1 $i.phb $ph vss] [fet 4000 130 2 $a $i.g $b] [fet 2000 130 1 $a $i.g $i.x] \
+    list [fet 300 130 1 $i.phb $ph vss] [fet 4000 130 2 $a $i.g $b] [fet 3000 130 1 $a $i.g $i.x] \
         [fet 1000 130 1 $i.x $i.phb vss] [fet 500 130 1 $i.p $ph $i.x] [fet 300 130 1 $i.g vdd $ph]
 }
 proc boot_p {i ph} { list [fet 1000 130 1 vdd $ph $i.phb] [fet 500 130 1 vdd $ph $i.p] }

@@ -5,6 +5,8 @@ set -u
 out=${1:-doc/crossings.md}
 benches=${CROSS_BENCHES:-"switch stb comp compos otaos ota dac"}
 corners=${CROSS_CORNERS:-"ss_hot ff_cold ff_hot_lowv ss_cold_bcs ff_hot_wcs"}
+# cores for each signoff sim; all of them unless CROSS_JOBS says fewer
+jobs=${CROSS_JOBS:-$(nproc)}
 tmp=$(mktemp)
 {
     echo "# Corner crossings"
@@ -22,7 +24,7 @@ for bench in $benches; do
         log=build/crossings/$bench.$corner.log
         mkdir -p build/crossings
         start=$(date +%s)
-        signoff sim sweep/crossings.toml "$bench" --corner "$corner" > "$log" 2>&1
+        signoff sim -j "$jobs" sweep/crossings.toml "$bench" --corner "$corner" > "$log" 2>&1
         status=$?
         secs=$(( $(date +%s) - start ))
         grep -E "^$bench $corner|^row " "$log" | sed "s/^/[$secs s, exit $status] /" >> "$tmp"

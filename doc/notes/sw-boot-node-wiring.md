@@ -39,13 +39,20 @@ switch_vgs: 1.55 V): the charge taken by g at turn-on pulled the bottom plate x 
 ground before M2 (1 um) tied it to the input. A longer MIN (slower phb) moved it only to 1.556 V.
 
 ## Fix
-- C1 14 x 14 um (about 300 fF) and M2 2 um; the schematic carries estimated wire loads of 60 fF
+- C1 14 x 14 um (about 300 fF) and M2 3 um; the schematic carries estimated wire loads of 60 fF
   on y and 50 fF on g, from the drawn int1, so that every undrawn integrator is simulated with
   them too. The layout script draws the same C1 and M2 (layout/int1.tcl: boot_c, boot_n).
-- Switch bench with those loads: settle_pct 0.038 % at ss_cold, 0.028 % at ff_hot, 0.033 % at
-  tt; switch_vgs 1.537 V at ff_hot, -40 C (13 mV inside the row), 1.43 V at tt. With 20/15 fF
-  it reads 1.474 V, with none 1.40 V: the peak grows with the wiring, and a layout with more
-  than about 60/50 fF on these nodes needs the bench again.
+- Switch bench with those loads (`signoff sim`, schematic, -40 and 85 C):
+
+  | M2 | settle_pct ss_cold | switch_vgs ff_hot | switch_vgs ff_hot_wcs (crossing) |
+  |---|---|---|---|
+  | 1 um | 0.037 | 1.592 | |
+  | 2 um | 0.038 | 1.537 | 1.546 |
+  | 3 um | 0.039 | 1.508 | 1.517 |
+
+  With M2 2 um the peak read 1.474 V with 20/15 fF of wiring and 1.40 V with none: it grows
+  with the wiring, and a layout with more than about 60/50 fF on these nodes needs the bench
+  again.
 - Not done: the boosted nodes still run in the shared channel. A local loop for y, g and x
   beside each switch would cut the wiring to a few fF and give back the margin on both rows.
   Reordering the channel tracks alone (g and y between x and a shield) moved g's coupling to

@@ -1,7 +1,7 @@
 # ullscf: `make` runs the filter at typical, `make check` runs the tests and sign-off
 
 PYTHON ?= python3
-CELLS := ota cmfb bias sw_n sw_boot phasegen trimdac strongarm
+CELLS := ota cmfb bias sw_n sw_boot sw_swap phasegen trimdac strongarm
 NETLISTS := $(CELLS:%=build/%.spice)
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))

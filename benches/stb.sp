@@ -190,10 +190,10 @@ xarn adn vcmo p2b 0 sw_n
 xcadp adp 0 cap_cmim w=18u l=18u
 xcadn adn 0 cap_cmim w=18u l=18u
 * comparator input switches, open outside a comp_en cycle
-xsw1 vdd 0 lo outp cp sw_boot
-xsw2 vdd 0 lo outn cn sw_boot
-xsw3 vdd 0 lo outn cp sw_boot
-xsw4 vdd 0 lo outp cn sw_boot
+xsw1 vdd 0 lo outp cp sw_swap
+xsw2 vdd 0 lo outn cn sw_swap
+xsw3 vdd 0 lo outn cp sw_swap
+xsw4 vdd 0 lo outp cn sw_swap
 xwcp cp 0 cparasitic c=5f
 xwcn cn 0 cparasitic c=5f
 .ends stbnet5

@@ -263,10 +263,12 @@ that answers it. A row whose answer is not built yet says so and stands on signo
      - high
      - sw_boot C1 14 um (was 10) and M2 3 um (was 1), with estimated wire loads of 60 fF on y
        and 50 fF on g in the schematic, in every integrator; layout/int1.tcl draws the same
-       (doc/notes/sw-boot-node-wiring.md). The boosted nodes still run in int1's channel
+       (doc/notes/sw-boot-node-wiring.md). The boosted nodes still run in int1's channel.
+       The comparator's swap keeps the first sizes as cell sw_swap: with the larger ones its
+       swap residual read 2.0 to 2.6 mV at three crossings
      - switch bench with the estimates (rows switch_settling and switch_vgs at every corner,
        -40 and 85 C: 0.039 % at ss_cold, 1.508 V at ff_hot, -40 C, by `signoff sim`); tone at
-       ss_cold on the extraction (row thd)
+       ss_cold on the extraction (row thd): -82.7 dBc by `signoff sim`, M2 at 2 um
    * - X4
      - In the clean-clone CI the third top run waited about an hour for a free slot: signoff
        hands runs to a pool as wide as -j in the order of the rows, and the six tone and

@@ -8,10 +8,10 @@
 xswi swapn swap vdd vss sg13g2_inv_1
 xsls sel_s comp_en swapn vdd vss sg13g2_and2_1
 xslx sel_x comp_en swap vdd vss sg13g2_and2_1
-xsw1 vdd vss sel_s outp cp sw_boot
-xsw2 vdd vss sel_s outn cn sw_boot
-xsw3 vdd vss sel_x outn cp sw_boot
-xsw4 vdd vss sel_x outp cn sw_boot
+xsw1 vdd vss sel_s outp cp sw_swap
+xsw2 vdd vss sel_s outn cn sw_swap
+xsw3 vdd vss sel_x outn cp sw_swap
+xsw4 vdd vss sel_x outp cn sw_swap
 
 * STROBE
 * High once p1e has fallen in a comp_en cycle. comp_en follows the rising clock edge by about

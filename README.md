@@ -130,7 +130,8 @@ deck, log and figures are left in `build/signoff/ullscf.sim.tone/`. `make check`
 | cmfb | xschem leaf | cells/cmfb.sch | switched-capacitor common-mode feedback, on the boosted phases |
 | bias | xschem leaf | cells/bias.sch | mirrors the 20 uA reference to every OTA and CMFB |
 | sw_n | xschem leaf | cells/sw_n.sch | plain NMOS switch, for 0.3 V nodes and, on a boosted phase, for fixed 0.55 V nodes |
-| sw_boot | xschem leaf | cells/sw_boot.sch | constant-VGS bootstrapped NMOS switch, where the signal passes |
+| sw_boot | xschem leaf | cells/sw_boot.sch | constant-VGS bootstrapped NMOS switch, where the signal passes; 14 um bootstrap cap for the wiring of a drawn integrator (doc/notes/sw-boot-node-wiring.md) |
+| sw_swap | xschem leaf | cells/sw_swap.sch | the same switch with a 10 um bootstrap cap, for the comparator's input swap, where its boosted nodes stay local |
 | phasegen | xschem leaf | cells/phasegen.sch | non-overlapping p1, p2, early p1e, p2e and their boosted copies |
 | trimdac | xschem leaf | cells/trimdac.sch | 6-bit DAC into INT1 of opposite-swing 2.13 fF half units: INT1's summing-node common mode does not move with the code, 1.30 to 1.33 mV a code at the output, code 32 = 0 |
 | strongarm | xschem leaf | cells/strongarm.sch | StrongARM latch with an output SR latch |

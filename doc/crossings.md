@@ -7,69 +7,69 @@ schematic netlists, rows that failed included. Whole-core benches are not run he
 Benches: switch comp compos otaos ota. Corners: ss_hot ff_cold ff_hot_lowv ss_cold_bcs ff_hot_wcs.
 
 ```
-[97 s, exit 0] switch ss_hot temp=-40: t_s=1.9016e-07..4.7051e-07, v_s=-0.39997..0.39997, v_in=-0.4..0.4, settle_pct=0.006325, peak=1.1982..1.2779, vgs_peak_v=1.2779
-[97 s, exit 0] switch ss_hot temp=85: t_s=1.9015e-07..4.7051e-07, v_s=-0.39997..0.39997, v_in=-0.4..0.4, settle_pct=0.0057125, peak=1.1362..1.2212, vgs_peak_v=1.2212
-[97 s, exit 0] row switch_settling, met on the schematic: 0.006325 % (at most 0.1) at ss_hot temp=-40; 2 values from 0.0057125 to 0.006325
-[97 s, exit 0] row switch_vgs, met on the schematic: 1.27788 V (at most 1.55) at ss_hot temp=-40; 2 values from 1.2212 to 1.2779
-[62 s, exit 0] switch ff_cold temp=-40: t_s=1.8967e-07..4.6983e-07, v_s=-0.39995..0.39995, v_in=-0.4..0.4, settle_pct=0.0069, peak=1.332..1.4674, vgs_peak_v=1.4674
-[62 s, exit 0] switch ff_cold temp=85: t_s=1.8969e-07..4.6987e-07, v_s=-0.39996..0.39996, v_in=-0.4..0.4, settle_pct=0.0064875, peak=1.3324..1.4121, vgs_peak_v=1.4121
-[62 s, exit 0] row switch_settling, met on the schematic: 0.0069 % (at most 0.1) at ff_cold temp=-40; 2 values from 0.0064875 to 0.0069
-[62 s, exit 0] row switch_vgs, met on the schematic: 1.46744 V (at most 1.55) at ff_cold temp=-40; 2 values from 1.4121 to 1.4674
-[46 s, exit 0] switch ff_hot_lowv temp=-40: t_s=1.8985e-07..4.7008e-07, v_s=-0.39995..0.39995, v_in=-0.4..0.4, settle_pct=0.0081, peak=1.104..1.2393, vgs_peak_v=1.2393
-[46 s, exit 0] switch ff_hot_lowv temp=85: t_s=1.8984e-07..4.7008e-07, v_s=-0.39996..0.39996, v_in=-0.4..0.4, settle_pct=0.0074, peak=1.0948..1.1828, vgs_peak_v=1.1828
-[46 s, exit 0] row switch_settling, met on the schematic: 0.0081 % (at most 0.1) at ff_hot_lowv temp=-40; 2 values from 0.0074 to 0.0081
-[46 s, exit 0] row switch_vgs, met on the schematic: 1.2393 V (at most 1.55) at ff_hot_lowv temp=-40; 2 values from 1.1828 to 1.2393
-[53 s, exit 0] switch ss_cold_bcs temp=-40: t_s=1.9015e-07..4.705e-07, v_s=-0.39996..0.39996, v_in=-0.4..0.4, settle_pct=0.0080875, peak=1.1981..1.285, vgs_peak_v=1.285
-[53 s, exit 0] switch ss_cold_bcs temp=85: t_s=1.9014e-07..4.7051e-07, v_s=-0.39996..0.39996, v_in=-0.4..0.4, settle_pct=0.007275, peak=1.1261..1.2334, vgs_peak_v=1.2334
-[53 s, exit 0] row switch_settling, met on the schematic: 0.0080875 % (at most 0.1) at ss_cold_bcs temp=-40; 2 values from 0.007275 to 0.0080875
-[53 s, exit 0] row switch_vgs, met on the schematic: 1.28495 V (at most 1.55) at ss_cold_bcs temp=-40; 2 values from 1.2334 to 1.285
-[51 s, exit 0] switch ff_hot_wcs temp=-40: t_s=1.8968e-07..4.6983e-07, v_s=-0.39996..0.39996, v_in=-0.4..0.4, settle_pct=0.00555, peak=1.3319..1.456, vgs_peak_v=1.456
-[51 s, exit 0] switch ff_hot_wcs temp=85: t_s=1.8969e-07..4.6987e-07, v_s=-0.39996..0.39996, v_in=-0.4..0.4, settle_pct=0.0051625, peak=1.3324..1.3985, vgs_peak_v=1.3985
-[51 s, exit 0] row switch_settling, met on the schematic: 0.00555 % (at most 0.1) at ff_hot_wcs temp=-40; 2 values from 0.0051625 to 0.00555
-[51 s, exit 0] row switch_vgs, met on the schematic: 1.45596 V (at most 1.55) at ff_hot_wcs temp=-40; 2 values from 1.3985 to 1.456
-[25 s, exit 0] comp ss_hot: q1=1.08, q2=1.0226e-08, q3=1.08, q4=1.0226e-08, comp_polarity_errors=0, pf0=1.3964e-07, sr0=1.4e-07, pf1=2.1964e-07, sr1=2.2e-07, pf2=2.9964e-07, sr2=3e-07, pf3=3.7964e-07, sr3=3.7999e-07, pf4=4.5964e-07, sr4=4.6e-07, strobe_lag_ns=0.35617, early_strobes=0, r1=1.0572e-09, r2=7.982e-10, r3=1.058e-09, r4=7.982e-10, comp_resolve_ns=1.058, cm0=0.55, dm0=-0.002, cmlo=0.54331, cmhi=0.5501, dmlo=-0.0029183, dmhi=-0.0013876, dm35=-0.002, kick_cm_mv=6.6874 and 2 more
-[25 s, exit 0] row comparator_polarity, met on the schematic: 0 cases (at most 0) at ss_hot
-[25 s, exit 0] row strobe_order, met on the schematic: 0 strobes (at most 0) at ss_hot
-[27 s, exit 0] comp ff_cold: q1=1.32, q2=5.625e-08, q3=1.32, q4=5.625e-08, comp_polarity_errors=0, pf0=1.394e-07, sr0=1.3954e-07, pf1=2.194e-07, sr1=2.1954e-07, pf2=2.994e-07, sr2=2.9954e-07, pf3=3.794e-07, sr3=3.7954e-07, pf4=4.594e-07, sr4=4.5954e-07, strobe_lag_ns=0.14073, early_strobes=0, r1=4.4303e-10, r2=3.0525e-10, r3=4.4267e-10, r4=3.0525e-10, comp_resolve_ns=0.44303, cm0=0.55, dm0=-0.002, cmlo=0.54713, cmhi=0.55, dmlo=-0.002, dmhi=-0.00084743, dm35=-0.002, kick_cm_mv=2.8695 and 2 more
-[27 s, exit 0] row comparator_polarity, met on the schematic: 0 cases (at most 0) at ff_cold
-[27 s, exit 0] row strobe_order, met on the schematic: 0 strobes (at most 0) at ff_cold
-[24 s, exit 0] comp ff_hot_lowv: q1=1.08, q2=7.5148e-08, q3=1.08, q4=7.5148e-08, comp_polarity_errors=0, pf0=1.3949e-07, sr0=1.397e-07, pf1=2.1949e-07, sr1=2.197e-07, pf2=2.9949e-07, sr2=2.997e-07, pf3=3.7949e-07, sr3=3.797e-07, pf4=4.5949e-07, sr4=4.597e-07, strobe_lag_ns=0.21006, early_strobes=0, r1=7.2495e-10, r2=4.4037e-10, r3=7.2489e-10, r4=4.4029e-10, comp_resolve_ns=0.72495, cm0=0.55, dm0=-0.002, cmlo=0.54156, cmhi=0.55, dmlo=-0.0031773, dmhi=-0.0013435, dm35=-0.002, kick_cm_mv=8.4363 and 2 more
-[24 s, exit 0] row comparator_polarity, met on the schematic: 0 cases (at most 0) at ff_hot_lowv
-[24 s, exit 0] row strobe_order, met on the schematic: 0 strobes (at most 0) at ff_hot_lowv
-[22 s, exit 0] comp ss_cold_bcs: q1=1.08, q2=2.6258e-09, q3=1.08, q4=2.6257e-09, comp_polarity_errors=0, pf0=1.3963e-07, sr0=1.3998e-07, pf1=2.1963e-07, sr1=2.1998e-07, pf2=2.9963e-07, sr2=2.9998e-07, pf3=3.7963e-07, sr3=3.7998e-07, pf4=4.5963e-07, sr4=4.5998e-07, strobe_lag_ns=0.34546, early_strobes=0, r1=1.0307e-09, r2=8.5614e-10, r3=1.031e-09, r4=8.5613e-10, comp_resolve_ns=1.031, cm0=0.55, dm0=-0.002, cmlo=0.5441, cmhi=0.55039, dmlo=-0.0030666, dmhi=-0.0012787, dm35=-0.002, kick_cm_mv=5.9005 and 2 more
-[22 s, exit 0] row comparator_polarity, met on the schematic: 0 cases (at most 0) at ss_cold_bcs
-[22 s, exit 0] row strobe_order, met on the schematic: 0 strobes (at most 0) at ss_cold_bcs
-[26 s, exit 0] comp ff_hot_wcs: q1=1.32, q2=1.6194e-07, q3=1.32, q4=1.6194e-07, comp_polarity_errors=0, pf0=1.3942e-07, sr0=1.3957e-07, pf1=2.1942e-07, sr1=2.1957e-07, pf2=2.9942e-07, sr2=2.9957e-07, pf3=3.7942e-07, sr3=3.7957e-07, pf4=4.5942e-07, sr4=4.5957e-07, strobe_lag_ns=0.15525, early_strobes=0, r1=5.4836e-10, r2=3.2835e-10, r3=5.4829e-10, r4=3.2836e-10, comp_resolve_ns=0.54836, cm0=0.55, dm0=-0.002, cmlo=0.54724, cmhi=0.55, dmlo=-0.0041652, dmhi=-0.00087833, dm35=-0.002, kick_cm_mv=2.7574 and 2 more
-[26 s, exit 0] row comparator_polarity, met on the schematic: 0 cases (at most 0) at ff_hot_wcs
-[26 s, exit 0] row strobe_order, met on the schematic: 0 strobes (at most 0) at ff_hot_wcs
-[72 s, exit 0] compos ss_hot mismatch: dma=-0.0045915..0.0054057(sigma 0.00255), dmb=-0.0046002..0.0053999(sigma 0.00257), offset_a_mv=-5.0915..4.9057(sigma 2.55), offset_b_mv=-5.1002..4.8999(sigma 2.57), comp_offset_mv=0.098426..5.1002(sigma 1.56), swap_residual_mv=0.094369..0.59609(sigma 0.181)
-[72 s, exit 0] row comparator_offset_mc, met on the schematic: 5.10021 mV (at most 10) at ss_hot sample 16; 30 values from 0.098426 to 5.1002
-[72 s, exit 0] row comparator_swap_residual_mc, met on the schematic: 0.596089 mV (at most 1.25) at ss_hot sample 21; 30 values from 0.094369 to 0.59609
-[69 s, exit 0] compos ff_cold mismatch: dma=-0.004622..0.004378(sigma 0.0022), dmb=-0.0056276..0.0043725(sigma 0.00233), offset_a_mv=-5.122..3.878(sigma 2.2), offset_b_mv=-6.1276..3.8725(sigma 2.33), comp_offset_mv=0.12721..6.1276(sigma 1.48), swap_residual_mv=0.12559..1.1253(sigma 0.275)
-[69 s, exit 0] row comparator_offset_mc, met on the schematic: 6.12763 mV (at most 10) at ff_cold sample 14; 30 values from 0.12721 to 6.1276
-[69 s, exit 0] row comparator_swap_residual_mc, met on the schematic: 1.12526 mV (at most 1.25) at ff_cold sample 7; 30 values from 0.12559 to 1.1253
-[59 s, exit 1] compos ff_hot_lowv mismatch: dma=-0.0046121..0.0053885(sigma 0.00294), dmb=-0.0076192..0.0033808(sigma 0.00293), offset_a_mv=-5.1121..4.8885(sigma 2.94), offset_b_mv=-8.1192..2.8808(sigma 2.93), comp_offset_mv=2.1116..8.1192(sigma 1.83), swap_residual_mv=0.61593..2.1162(sigma 0.392)
-[59 s, exit 1] row comparator_offset_mc, met on the schematic: 8.1192 mV (at most 10) at ff_hot_lowv sample 14; 30 values from 2.1116 to 8.1192
-[59 s, exit 1] row comparator_swap_residual_mc, missed on the schematic: 2.11621 mV (at most 1.25) at ff_hot_lowv sample 6; 30 values from 0.61593 to 2.1162, 22 outside
-[61 s, exit 0] compos ss_cold_bcs mismatch: dma=-0.0045946..0.0054036(sigma 0.00232), dmb=-0.0035984..0.005405(sigma 0.00228), offset_a_mv=-5.0946..4.9036(sigma 2.32), offset_b_mv=-4.0984..4.9051(sigma 2.28), comp_offset_mv=0.09594..5.0946(sigma 1.36), swap_residual_mv=0.09243..0.90309(sigma 0.204)
-[61 s, exit 0] row comparator_offset_mc, met on the schematic: 5.09456 mV (at most 10) at ss_cold_bcs sample 22; 30 values from 0.09594 to 5.0946
-[61 s, exit 0] row comparator_swap_residual_mc, met on the schematic: 0.903093 mV (at most 1.25) at ss_cold_bcs sample 17; 30 values from 0.09243 to 0.90309
-[65 s, exit 1] compos ff_hot_wcs mismatch: dma=-0.0046177..0.0053794(sigma 0.00253), dmb=-0.0086259..0.0013747(sigma 0.00258), offset_a_mv=-5.1177..4.8794(sigma 2.53), offset_b_mv=-9.1259..0.87467(sigma 2.58), comp_offset_mv=2.1198..9.1259(sigma 1.75), swap_residual_mv=1.1235..2.6229(sigma 0.33)
-[65 s, exit 1] row comparator_offset_mc, met on the schematic: 9.12593 mV (at most 10) at ff_hot_wcs sample 14; 30 values from 2.1198 to 9.1259
-[65 s, exit 1] row comparator_swap_residual_mc, missed on the schematic: 2.62288 mV (at most 1.25) at ff_hot_wcs sample 7; 30 values from 1.1235 to 2.6229, 28 outside
-[2 s, exit 0] otaos ss_hot mismatch: ota_offset_mv=-4.1103..5.3903(sigma 2.5), ota_abs_offset_mv=0.09838..5.3903(sigma 1.44), out_dm_mv=-5.3903..4.1103(sigma 2.5), out_cm_v=0.53911..0.56027(sigma 0.0054)
-[2 s, exit 0] row ota_offset_mc, met on the schematic: 5.39028 mV (at most 6) at ss_hot sample 21; 30 values from 0.09838 to 5.3903
-[3 s, exit 0] otaos ff_cold mismatch: ota_offset_mv=-3.5841..5.521(sigma 2.35), ota_abs_offset_mv=0.053003..5.521(sigma 1.42), out_dm_mv=-5.521..3.5841(sigma 2.35), out_cm_v=0.5316..0.5506(sigma 0.00473)
-[3 s, exit 0] row ota_offset_mc, met on the schematic: 5.52098 mV (at most 6) at ff_cold sample 21; 30 values from 0.053003 to 5.521
-[2 s, exit 0] otaos ff_hot_lowv mismatch: ota_offset_mv=-4.2843..5.4947(sigma 2.54), ota_abs_offset_mv=0.014743..5.4947(sigma 1.47), out_dm_mv=-5.4947..4.2843(sigma 2.54), out_cm_v=0.53937..0.56018(sigma 0.00548)
-[2 s, exit 0] row ota_offset_mc, met on the schematic: 5.49469 mV (at most 6) at ff_hot_lowv sample 21; 30 values from 0.014743 to 5.4947
-[3 s, exit 0] otaos ss_cold_bcs mismatch: ota_offset_mv=-3.7957..5.5907(sigma 2.41), ota_abs_offset_mv=0.019105..5.5907(sigma 1.45), out_dm_mv=-5.5907..3.7957(sigma 2.41), out_cm_v=0.5384..0.55764(sigma 0.00478)
-[3 s, exit 0] row ota_offset_mc, met on the schematic: 5.5907 mV (at most 6) at ss_cold_bcs sample 21; 30 values from 0.019105 to 5.5907
-[2 s, exit 0] otaos ff_hot_wcs mismatch: ota_offset_mv=-4.2353..5.3865(sigma 2.5), ota_abs_offset_mv=0.0026548..5.3865(sigma 1.45), out_dm_mv=-5.3865..4.2353(sigma 2.5), out_cm_v=0.53482..0.55492(sigma 0.00527)
-[2 s, exit 0] row ota_offset_mc, met on the schematic: 5.38646 mV (at most 6) at ff_hot_wcs sample 21; 30 values from 0.0026548 to 5.3865
-[2 s, exit 0] ota ss_hot: ota_gain_min_db=62.13, ota_outcm_v=0.55241, ota_incm_v=0.3, ota_idd_ma=1.0063, ota_cmc_v=0.43243, ota_vbcm_v=0.43002, ota_vbp_v=0.56625, ota_vcasp_v=0.16706, ota_vcasn_v=0.51687, ota_vbn_v=0.29377, ota_gain_db=62.506, gbw=1.706e+08, phase_at_gbw=-115.56, ota_gbw_mhz=170.6, ota_pm_deg=64.437
-[2 s, exit 0] ota ff_cold: ota_gain_min_db=68.012, ota_outcm_v=0.54274, ota_incm_v=0.3, ota_idd_ma=1.3782, ota_cmc_v=0.3766, ota_vbcm_v=0.38386, ota_vbp_v=0.84216, ota_vcasp_v=0.55387, ota_vcasn_v=0.45963, ota_vbn_v=0.28512, ota_gain_db=68.218, gbw=3.2673e+08, phase_at_gbw=-125.42, ota_gbw_mhz=326.73, ota_pm_deg=54.585
-[1 s, exit 0] ota ff_hot_lowv: ota_gain_min_db=59.537, ota_outcm_v=0.55199, ota_incm_v=0.3, ota_idd_ma=1.5271, ota_cmc_v=0.35207, ota_vbcm_v=0.35008, ota_vbp_v=0.65508, ota_vcasp_v=0.24006, ota_vcasn_v=0.4234, ota_vbn_v=0.21576, ota_gain_db=60.418, gbw=2.2043e+08, phase_at_gbw=-121.21, ota_gbw_mhz=220.43, ota_pm_deg=58.788
-[2 s, exit 0] ota ss_cold_bcs: ota_gain_min_db=67.742, ota_outcm_v=0.55019, ota_incm_v=0.3, ota_idd_ma=0.65611, ota_cmc_v=0.45848, ota_vbcm_v=0.45829, ota_vbp_v=0.52537, ota_vcasp_v=0.24075, ota_vcasn_v=0.54149, ota_vbn_v=0.35991, ota_gain_db=67.961, gbw=2.2597e+08, phase_at_gbw=-133.28, ota_gbw_mhz=225.97, ota_pm_deg=46.719
-[1 s, exit 0] ota ff_hot_wcs: ota_gain_min_db=61.181, ota_outcm_v=0.54662, ota_incm_v=0.3, ota_idd_ma=1.8484, ota_cmc_v=0.35556, ota_vbcm_v=0.35894, ota_vbp_v=0.88663, ota_vcasp_v=0.47023, ota_vcasn_v=0.43688, ota_vbn_v=0.2216, ota_gain_db=61.722, gbw=2.312e+08, phase_at_gbw=-109.01, ota_gbw_mhz=231.2, ota_pm_deg=70.989
+[52 s, exit 0] switch ss_hot temp=-40: t_s=1.9016e-07..4.7051e-07, v_s=-0.39972..0.39972, v_in=-0.4..0.4, settle_pct=0.038925, peak=1.2233..1.3008, vgs_peak_v=1.3008
+[52 s, exit 0] switch ss_hot temp=85: t_s=1.9015e-07..4.7051e-07, v_s=-0.39975..0.39975, v_in=-0.4..0.4, settle_pct=0.0347, peak=1.1772..1.2696, vgs_peak_v=1.2696
+[52 s, exit 0] row switch_settling, met on the schematic: 0.038925 % (at most 0.1) at ss_hot temp=-40; 2 values from 0.0347 to 0.038925
+[52 s, exit 0] row switch_vgs, met on the schematic: 1.30079 V (at most 1.55) at ss_hot temp=-40; 2 values from 1.2696 to 1.3008
+[49 s, exit 0] switch ff_cold temp=-40: t_s=1.8967e-07..4.6983e-07, v_s=-0.39981..0.39981, v_in=-0.4..0.4, settle_pct=0.029163, peak=1.3519..1.5084, vgs_peak_v=1.5084
+[49 s, exit 0] switch ff_cold temp=85: t_s=1.8969e-07..4.6987e-07, v_s=-0.39983..0.39983, v_in=-0.4..0.4, settle_pct=0.025375, peak=1.333..1.4793, vgs_peak_v=1.4793
+[49 s, exit 0] row switch_settling, met on the schematic: 0.0291625 % (at most 0.1) at ff_cold temp=-40; 2 values from 0.025375 to 0.029163
+[49 s, exit 0] row switch_vgs, met on the schematic: 1.50844 V (at most 1.55) at ff_cold temp=-40; 2 values from 1.4793 to 1.5084
+[60 s, exit 0] switch ff_hot_lowv temp=-40: t_s=1.8985e-07..4.7008e-07, v_s=-0.39973..0.39973, v_in=-0.4..0.4, settle_pct=0.040863, peak=1.1629..1.2623, vgs_peak_v=1.2623
+[60 s, exit 0] switch ff_hot_lowv temp=85: t_s=1.8984e-07..4.7008e-07, v_s=-0.39977..0.39977, v_in=-0.4..0.4, settle_pct=0.035287, peak=1.1104..1.2337, vgs_peak_v=1.2337
+[60 s, exit 0] row switch_settling, met on the schematic: 0.0408625 % (at most 0.1) at ff_hot_lowv temp=-40; 2 values from 0.035287 to 0.040863
+[60 s, exit 0] row switch_vgs, met on the schematic: 1.26226 V (at most 1.55) at ff_hot_lowv temp=-40; 2 values from 1.2337 to 1.2623
+[59 s, exit 0] switch ss_cold_bcs temp=-40: t_s=1.9015e-07..4.705e-07, v_s=-0.3997..0.3997, v_in=-0.4..0.4, settle_pct=0.0472, peak=1.2136..1.2933, vgs_peak_v=1.2933
+[59 s, exit 0] switch ss_cold_bcs temp=85: t_s=1.9014e-07..4.7051e-07, v_s=-0.39973..0.39973, v_in=-0.4..0.4, settle_pct=0.041625, peak=1.1632..1.2624, vgs_peak_v=1.2624
+[59 s, exit 0] row switch_settling, met on the schematic: 0.0472 % (at most 0.1) at ss_cold_bcs temp=-40; 2 values from 0.041625 to 0.0472
+[59 s, exit 0] row switch_vgs, met on the schematic: 1.29331 V (at most 1.55) at ss_cold_bcs temp=-40; 2 values from 1.2624 to 1.2933
+[45 s, exit 0] switch ff_hot_wcs temp=-40: t_s=1.8968e-07..4.6983e-07, v_s=-0.39982..0.39982, v_in=-0.4..0.4, settle_pct=0.0247, peak=1.3701..1.5172, vgs_peak_v=1.5172
+[45 s, exit 0] switch ff_hot_wcs temp=85: t_s=1.8969e-07..4.6987e-07, v_s=-0.39985..0.39985, v_in=-0.4..0.4, settle_pct=0.021337, peak=1.3321..1.4877, vgs_peak_v=1.4877
+[45 s, exit 0] row switch_settling, met on the schematic: 0.0247 % (at most 0.1) at ff_hot_wcs temp=-40; 2 values from 0.021337 to 0.0247
+[45 s, exit 0] row switch_vgs, met on the schematic: 1.51719 V (at most 1.55) at ff_hot_wcs temp=-40; 2 values from 1.4877 to 1.5172
+[29 s, exit 0] comp ss_hot: q1=1.08, q2=1.0224e-08, q3=1.08, q4=1.0224e-08, comp_polarity_errors=0, pf0=1.3964e-07, sr0=1.4e-07, pf1=2.1964e-07, sr1=2.2e-07, pf2=2.9964e-07, sr2=3e-07, pf3=3.7964e-07, sr3=3.7999e-07, pf4=4.5964e-07, sr4=4.6e-07, strobe_lag_ns=0.35622, early_strobes=0, r1=1.0739e-09, r2=8.0992e-10, r3=1.0745e-09, r4=8.0992e-10, comp_resolve_ns=1.0745, cm0=0.55, dm0=-0.002, cmlo=0.54389, cmhi=0.55, dmlo=-0.0027816, dmhi=-0.0014759, dm35=-0.002, kick_cm_mv=6.1117 and 2 more
+[29 s, exit 0] row comparator_polarity, met on the schematic: 0 cases (at most 0) at ss_hot
+[29 s, exit 0] row strobe_order, met on the schematic: 0 strobes (at most 0) at ss_hot
+[32 s, exit 0] comp ff_cold: q1=1.32, q2=5.625e-08, q3=1.32, q4=5.625e-08, comp_polarity_errors=0, pf0=1.394e-07, sr0=1.3954e-07, pf1=2.194e-07, sr1=2.1954e-07, pf2=2.994e-07, sr2=2.9954e-07, pf3=3.794e-07, sr3=3.7954e-07, pf4=4.594e-07, sr4=4.5954e-07, strobe_lag_ns=0.14075, early_strobes=0, r1=4.4651e-10, r2=3.0753e-10, r3=4.4626e-10, r4=3.0743e-10, comp_resolve_ns=0.44651, cm0=0.55, dm0=-0.002, cmlo=0.54689, cmhi=0.55, dmlo=-0.002, dmhi=-0.0009965, dm35=-0.002, kick_cm_mv=3.1121 and 2 more
+[32 s, exit 0] row comparator_polarity, met on the schematic: 0 cases (at most 0) at ff_cold
+[32 s, exit 0] row strobe_order, met on the schematic: 0 strobes (at most 0) at ff_cold
+[27 s, exit 0] comp ff_hot_lowv: q1=1.08, q2=7.5145e-08, q3=1.08, q4=7.5145e-08, comp_polarity_errors=0, pf0=1.3949e-07, sr0=1.397e-07, pf1=2.1949e-07, sr1=2.197e-07, pf2=2.9949e-07, sr2=2.997e-07, pf3=3.7949e-07, sr3=3.797e-07, pf4=4.5949e-07, sr4=4.597e-07, strobe_lag_ns=0.21009, early_strobes=0, r1=7.3275e-10, r2=4.4388e-10, r3=7.3296e-10, r4=4.4388e-10, comp_resolve_ns=0.73296, cm0=0.55, dm0=-0.002, cmlo=0.54063, cmhi=0.55, dmlo=-0.0030541, dmhi=-0.0014229, dm35=-0.002, kick_cm_mv=9.3648 and 2 more
+[27 s, exit 0] row comparator_polarity, met on the schematic: 0 cases (at most 0) at ff_hot_lowv
+[27 s, exit 0] row strobe_order, met on the schematic: 0 strobes (at most 0) at ff_hot_lowv
+[23 s, exit 0] comp ss_cold_bcs: q1=1.08, q2=2.6258e-09, q3=1.08, q4=2.6257e-09, comp_polarity_errors=0, pf0=1.3963e-07, sr0=1.3998e-07, pf1=2.1963e-07, sr1=2.1998e-07, pf2=2.9963e-07, sr2=2.9998e-07, pf3=3.7963e-07, sr3=3.7998e-07, pf4=4.5963e-07, sr4=4.5998e-07, strobe_lag_ns=0.34543, early_strobes=0, r1=1.054e-09, r2=8.7811e-10, r3=1.0544e-09, r4=8.7809e-10, comp_resolve_ns=1.0544, cm0=0.55, dm0=-0.002, cmlo=0.5447, cmhi=0.55011, dmlo=-0.0028597, dmhi=-0.0014189, dm35=-0.002, kick_cm_mv=5.3047 and 2 more
+[23 s, exit 0] row comparator_polarity, met on the schematic: 0 cases (at most 0) at ss_cold_bcs
+[23 s, exit 0] row strobe_order, met on the schematic: 0 strobes (at most 0) at ss_cold_bcs
+[25 s, exit 0] comp ff_hot_wcs: q1=1.32, q2=1.6194e-07, q3=1.32, q4=1.6194e-07, comp_polarity_errors=0, pf0=1.3942e-07, sr0=1.3957e-07, pf1=2.1942e-07, sr1=2.1957e-07, pf2=2.9942e-07, sr2=2.9957e-07, pf3=3.7942e-07, sr3=3.7957e-07, pf4=4.5942e-07, sr4=4.5957e-07, strobe_lag_ns=0.1553, early_strobes=0, r1=5.5113e-10, r2=3.3038e-10, r3=5.5118e-10, r4=3.3038e-10, comp_resolve_ns=0.55118, cm0=0.55, dm0=-0.002, cmlo=0.54656, cmhi=0.55, dmlo=-0.003993, dmhi=-0.0010218, dm35=-0.002, kick_cm_mv=3.4383 and 2 more
+[25 s, exit 0] row comparator_polarity, met on the schematic: 0 cases (at most 0) at ff_hot_wcs
+[25 s, exit 0] row strobe_order, met on the schematic: 0 strobes (at most 0) at ff_hot_wcs
+[243 s, exit 1] compos ss_hot mismatch: offset_a_mv=-5.6864..5.4377(sigma 2.85), offset_b_mv=-4.6866..5.1865(sigma 2.92), comp_offset_mv=0.31179..5.6864(sigma 1.51), swap_residual_mv=0.06244..2.2491(sigma 0.496)
+[243 s, exit 1] row comparator_offset_mc, met on the schematic: 5.68637 mV (at most 10) at ss_hot sample 3; 30 values from 0.31179 to 5.6864
+[243 s, exit 1] row comparator_swap_residual_mc, missed on the schematic: 2.24909 mV (at most 1.25) at ss_hot sample 17; 30 values from 0.06244 to 2.2491, 3 outside
+[244 s, exit 0] compos ff_cold mismatch: offset_a_mv=-5.0615..4.3116(sigma 2.33), offset_b_mv=-4.8115..4.9366(sigma 2.39), comp_offset_mv=0.31152..5.0615(sigma 1.36), swap_residual_mv=1.1923e-05..0.93651(sigma 0.2)
+[244 s, exit 0] row comparator_offset_mc, met on the schematic: 5.06151 mV (at most 10) at ff_cold sample 3; 30 values from 0.31152 to 5.0615
+[244 s, exit 0] row comparator_swap_residual_mc, met on the schematic: 0.936507 mV (at most 1.25) at ff_cold sample 17; 30 values from 1.1923e-05 to 0.93651
+[245 s, exit 1] compos ff_hot_lowv mismatch: offset_a_mv=-5.8116..5.4365(sigma 3.08), offset_b_mv=-4.9366..5.9365(sigma 3.19), comp_offset_mv=0.68652..5.9365(sigma 1.62), swap_residual_mv=3.9461e-06..1.999(sigma 0.413)
+[245 s, exit 1] row comparator_offset_mc, met on the schematic: 5.93654 mV (at most 10) at ff_hot_lowv sample 7; 30 values from 0.68652 to 5.9365
+[245 s, exit 1] row comparator_swap_residual_mc, missed on the schematic: 1.99905 mV (at most 1.25) at ff_hot_lowv sample 17; 30 values from 3.9461e-06 to 1.999, 1 outside
+[244 s, exit 1] compos ss_cold_bcs mismatch: offset_a_mv=-5.6865..5.3116(sigma 2.76), offset_b_mv=-5.1865..5.6865(sigma 2.72), comp_offset_mv=0.68662..5.6865(sigma 1.51), swap_residual_mv=4.6115e-06..2.6241(sigma 0.627)
+[244 s, exit 1] row comparator_offset_mc, met on the schematic: 5.68649 mV (at most 10) at ss_cold_bcs sample 22; 30 values from 0.68662 to 5.6865
+[244 s, exit 1] row comparator_swap_residual_mc, missed on the schematic: 2.62413 mV (at most 1.25) at ss_cold_bcs sample 17; 30 values from 4.6115e-06 to 2.6241, 4 outside
+[286 s, exit 0] compos ff_hot_wcs mismatch: offset_a_mv=-4.8115..4.6865(sigma 2.58), offset_b_mv=-4.8115..5.0615(sigma 2.64), comp_offset_mv=0.18653..5.0615(sigma 1.5), swap_residual_mv=6.7917e-06..1.124(sigma 0.223)
+[286 s, exit 0] row comparator_offset_mc, met on the schematic: 5.06151 mV (at most 10) at ff_hot_wcs sample 3; 30 values from 0.18653 to 5.0615
+[286 s, exit 0] row comparator_swap_residual_mc, met on the schematic: 1.12399 mV (at most 1.25) at ff_hot_wcs sample 17; 30 values from 6.7917e-06 to 1.124
+[11 s, exit 0] otaos ss_hot mismatch: ota_offset_mv=-4.1103..5.3903(sigma 2.5), ota_abs_offset_mv=0.09838..5.3903(sigma 1.44), out_dm_mv=-5.3903..4.1103(sigma 2.5), out_cm_v=0.53911..0.56027(sigma 0.0054)
+[11 s, exit 0] row ota_offset_mc, met on the schematic: 5.39028 mV (at most 6) at ss_hot sample 21; 30 values from 0.09838 to 5.3903
+[10 s, exit 0] otaos ff_cold mismatch: ota_offset_mv=-3.5841..5.521(sigma 2.35), ota_abs_offset_mv=0.053003..5.521(sigma 1.42), out_dm_mv=-5.521..3.5841(sigma 2.35), out_cm_v=0.5316..0.5506(sigma 0.00473)
+[10 s, exit 0] row ota_offset_mc, met on the schematic: 5.52098 mV (at most 6) at ff_cold sample 21; 30 values from 0.053003 to 5.521
+[8 s, exit 0] otaos ff_hot_lowv mismatch: ota_offset_mv=-4.2843..5.4947(sigma 2.54), ota_abs_offset_mv=0.014743..5.4947(sigma 1.47), out_dm_mv=-5.4947..4.2843(sigma 2.54), out_cm_v=0.53937..0.56018(sigma 0.00548)
+[8 s, exit 0] row ota_offset_mc, met on the schematic: 5.49469 mV (at most 6) at ff_hot_lowv sample 21; 30 values from 0.014743 to 5.4947
+[11 s, exit 0] otaos ss_cold_bcs mismatch: ota_offset_mv=-3.7957..5.5907(sigma 2.41), ota_abs_offset_mv=0.019105..5.5907(sigma 1.45), out_dm_mv=-5.5907..3.7957(sigma 2.41), out_cm_v=0.5384..0.55764(sigma 0.00478)
+[11 s, exit 0] row ota_offset_mc, met on the schematic: 5.5907 mV (at most 6) at ss_cold_bcs sample 21; 30 values from 0.019105 to 5.5907
+[8 s, exit 0] otaos ff_hot_wcs mismatch: ota_offset_mv=-4.2353..5.3865(sigma 2.5), ota_abs_offset_mv=0.0026548..5.3865(sigma 1.45), out_dm_mv=-5.3865..4.2353(sigma 2.5), out_cm_v=0.53482..0.55492(sigma 0.00527)
+[8 s, exit 0] row ota_offset_mc, met on the schematic: 5.38646 mV (at most 6) at ff_hot_wcs sample 21; 30 values from 0.0026548 to 5.3865
+[3 s, exit 0] ota ss_hot: ota_gain_min_db=62.13, ota_outcm_v=0.55241, ota_incm_v=0.3, ota_idd_ma=1.0063, ota_cmc_v=0.43243, ota_vbcm_v=0.43002, ota_vbp_v=0.56625, ota_vcasp_v=0.16706, ota_vcasn_v=0.51687, ota_vbn_v=0.29377, ota_gain_db=62.506, gbw=1.6765e+08, phase_at_gbw=-111.61, ota_gbw_mhz=167.65, ota_pm_deg=68.385
+[2 s, exit 0] ota ff_cold: ota_gain_min_db=68.012, ota_outcm_v=0.54274, ota_incm_v=0.3, ota_idd_ma=1.3782, ota_cmc_v=0.3766, ota_vbcm_v=0.38386, ota_vbp_v=0.84216, ota_vcasp_v=0.55387, ota_vcasn_v=0.45963, ota_vbn_v=0.28512, ota_gain_db=68.218, gbw=3.286e+08, phase_at_gbw=-122.03, ota_gbw_mhz=328.6, ota_pm_deg=57.969
+[2 s, exit 0] ota ff_hot_lowv: ota_gain_min_db=59.537, ota_outcm_v=0.55199, ota_incm_v=0.3, ota_idd_ma=1.5271, ota_cmc_v=0.35207, ota_vbcm_v=0.35008, ota_vbp_v=0.65508, ota_vcasp_v=0.24006, ota_vcasn_v=0.4234, ota_vbn_v=0.21576, ota_gain_db=60.418, gbw=2.159e+08, phase_at_gbw=-117.4, ota_gbw_mhz=215.9, ota_pm_deg=62.602
+[2 s, exit 0] ota ss_cold_bcs: ota_gain_min_db=67.741, ota_outcm_v=0.55019, ota_incm_v=0.3, ota_idd_ma=0.65611, ota_cmc_v=0.45848, ota_vbcm_v=0.45829, ota_vbp_v=0.52537, ota_vcasp_v=0.24075, ota_vcasn_v=0.54149, ota_vbn_v=0.35991, ota_gain_db=67.961, gbw=2.2226e+08, phase_at_gbw=-129.57, ota_gbw_mhz=222.25, ota_pm_deg=50.432
+[3 s, exit 0] ota ff_hot_wcs: ota_gain_min_db=61.181, ota_outcm_v=0.54662, ota_incm_v=0.3, ota_idd_ma=1.8484, ota_cmc_v=0.35556, ota_vbcm_v=0.35894, ota_vbp_v=0.88663, ota_vcasp_v=0.47023, ota_vcasn_v=0.43688, ota_vbn_v=0.2216, ota_gain_db=61.722, gbw=2.3303e+08, phase_at_gbw=-105.36, ota_gbw_mhz=233.03, ota_pm_deg=74.636
 ```

@@ -57,3 +57,18 @@ ground before M2 (1 um) tied it to the input. A longer MIN (slower phb) moved it
   beside each switch would cut the wiring to a few fF and give back the margin on both rows.
   Reordering the channel tracks alone (g and y between x and a shield) moved g's coupling to
   other nets from 27 to 16-26 fF but raised y's, and was not kept.
+
+## Result
+tone at ss_cold on int1's extraction (the layout with the dummies and the common-centroid
+array, C1 14 um, M2 2 um): thd_db -82.74 dBc, gain_db -6.150 dB, power 3.81 mW (`signoff sim`,
+on 63110ee). M2 went to 3 um after this run, for the oxide row.
+
+## The comparator's input swap keeps the first sizes (cell sw_swap)
+The comparator's four swap switches (spice/compsel.spice) were sw_boot instances too. With the
+larger C1 and M2, compos at the crossings (30 samples, `make crossings`) read a swap residual of
+2.25 mV (ss_hot), 2.00 (ff_hot_lowv) and 2.62 mV (ss_cold_bcs) against 1.25, where the first
+sizes read 0.5 to 0.94 mV: the residual comes from the pair of swap switches that is on
+(doc/notes/strongarm-swap-residual.md), and the larger bottom plate and M2 pass more of the
+decision's common-mode kick. Those switches sit beside the comparator, where their boosted nodes
+stay local, so they are now a cell of their own, cells/sw_swap.sch: sw_boot as first sized
+(C1 10 um, M2 1 um) with 10 fF estimated on y and on g.

@@ -282,8 +282,11 @@ that answers it. A row whose answer is not built yet says so and stands on signo
        and the damping branch at the start of p1; the passband gain reads -6.42 dB there
        (limit -6.5)
      - medium
-     - not traced yet
-     - on signoff/pending (gain_ff_hot_margin)
+     - gone with the sw_boot change of X3 (C1 14 um, M2 from 1 to 2 um, then 3): the output
+       no longer moves through p1 (0.001 dB between the ends of p2 and p1) and the gain reads
+       -6.11 dB at ff_hot on the extraction. Whether the ADC's switches or the filter's carried
+       it was not separated; the bottom plate charged through the 1 um M2 is the likely path
+     - tone at ff_hot on the extraction, M2 2 um (`signoff sim`): -6.115 dB, THD -85.2 dBc
    * - X6
      - With the larger sw_boot, stb's held operating point puts every output 1.3 to 1.8 mV
        above the running network's at the end of p1 (tt): stb_op_agreement reads 2.62 and

@@ -11,15 +11,18 @@ rsn srcn inn 200
 
 
 .include core_options.spice
-.tran 2n 16.01u 0 2n uic
+* The record: 7 us to settle, then one period of the tone (125 clocks). Against two periods
+* from 6 us (16 us of run) it read the same gain within 0.001 dB at ss_cold and ff_hot, and a
+* THD within 2 dB of it (doc/notes/core-run-cost.md); it saves a quarter of the run.
+.tran 2n 12.04u 0 2n uic
 .save v(outp) v(outn) v(vdd) i(vdd)
 
 .control
 run
-* supply charge over the 250 whole clocks of the record
-meas tran qdd integ i(vdd) from=6u to=16u
-meas tran vsup avg v(vdd) from=6u to=16u
-let power = -qdd / 10e-6 * vsup * 1000
+* supply charge over the 125 whole clocks of the record
+meas tran qdd integ i(vdd) from=7u to=12u
+meas tran vsup avg v(vdd) from=7u to=12u
+let power = -qdd / 5e-6 * vsup * 1000
 echo "power_mw = $&power"
 wrdata tone_out.txt v(outp) v(outn)
 .endc

@@ -193,7 +193,7 @@ bilinear one divided by cos(pi f / fs): 0.3 dB less rejection at 2.125 MHz.
 
 | bench | file | what it runs |
 |---|---|---|
-| tone | benches/tone.sp | whole core, trim 32, 0.8 Vppd at 200 kHz, 6 us to settle and two coherent periods (250 clocks) |
+| tone | benches/tone.sp | whole core, trim 32, 0.8 Vppd at 200 kHz, 7 us to settle and one coherent period (125 clocks), 12 us in all |
 | stopband | benches/stopband.sp | whole core, 0.1 Vppd at 200 kHz and 1.25 MHz, 0.4 Vppd at 2.125 and 3 MHz; windows of 150 clocks from 8 and 9 us, figures from the later, their change as window_shift_db |
 | top | benches/top.sp | whole core and ullscf_cal (d_cosim, Icarus) from en rising, a 200 kHz tone on the inputs, to decision 3 |
 | startup | benches/startup.sp | whole core, supply, references and bias ramped over 1 us, clock running |

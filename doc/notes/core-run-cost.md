@@ -57,3 +57,19 @@ whole tone and stopband decks at tt still stopped with them (8.25 us with rshunt
 phase generator's forward-biased well junction was found and fixed on the way
 (phasegen-well-junction.md), but it was not the cause, which is still not found. The
 whole-core decks therefore stay at reltol 2e-4, with KLU, the 2 ns ceiling and, in top, xtrtol.
+
+## The tone record shortened to 12 us
+A fit of 125 clocks (one period of the 200 kHz tone) from 7 us against the former 250 clocks
+from 6 us, on the same records (`signoff sim` tone runs; int1 extracted unless said):
+
+| run | 250 from 6 us: gain / THD | 125 from 7 us | 125 from 8 us | 125 from 11 us |
+|---|---|---|---|---|
+| ss_cold, sw_boot C1 14 um | -6.150 / -82.7 | -6.150 / -84.6 | -6.150 / -88.6 | -6.150 / -90.1 |
+| ff_hot, sw_boot C1 14 um | -6.115 / -85.2 | -6.115 / -86.7 | -6.115 / -92.8 | -6.115 / -106.1 |
+| ss_cold, schematic, first sw_boot | -6.172 / -76.9 | -6.172 / -77.6 | -6.172 / -77.7 | -6.172 / -77.8 |
+| ff_hot, schematic, first sw_boot | -6.420 / -78.3 | -6.420 / -76.3 | -6.420 / -76.6 | -6.420 / -79.2 |
+
+The gain holds within 0.001 dB; THD moves by up to 2 dB, more than 25 dB inside the -50 dBc
+row, and the later windows show that what is left at 7 us is the start's ringing, which only
+makes THD read worse. The tone deck now runs to 12.04 us (was 16.01): a quarter less time. Not
+yet run in CI when this was written.

@@ -26,45 +26,42 @@ Figures on the transistor netlists (leaf cells from xschem with estimated wire l
 its C-only extraction in every whole-core bench, SPICE levels above), at the specification's corners: tt
 (1.2 V, 27 C), ss_cold (ss, 1.08 V, -40 C, wcs passives) and ff_hot (ff, 1.32 V, 85 C, bcs
 passives). Short benches also run each corner at -40 and 85 C; their column gives the worst.
-Each row names its run; "CI" is `signoff run signoff/ullscf.toml` in the clean-clone CI run of
-this landing, whose verdict and times are at the end of this section.
+"CI" is `signoff run signoff/ullscf.toml` in a clean-clone run of .ci/run (empty HOME) on
+commit d39238e, started 00:32 on 2026-12-24 (tone with its former 16 us record; the 12 us record
+of the present deck was not yet through CI).
 
 | row (figure) | limit | tt | ss_cold | ff_hot | bench, netlist, run |
 |---|---|---|---|---|---|
-| passband gain (tone.gain_db) | -6.5 to -5.5 dB | -6.33 | -6.20 | -6.46 | tone, CI |
-| THD, 0.8 Vppd, 200 kHz (tone.thd_db) | <= -50 dBc | -75.9 | -50.4 | -75.9 | tone, CI |
-| analog power (tone.power_mw) | <= 13 mW at tt | 7.60 | (3.63) | (12.33) | tone, CI |
-| droop at 1.25 MHz (stopband.droop_db) | <= 1 dB | 0.37 | 0.26 | 0.51 | stopband, CI |
-| rejection at 2.125 MHz (stopband.rej_2125k_db) | >= 40 dB | 58.5 | 58.6 | 58.5 | stopband, CI; quantised ladder 59.1 |
-| rejection at 3 MHz (stopband.rej_3m_db) | >= 40 dB | 71.2 | 71.8 | 71.1 | stopband, CI; quantised ladder 71.4 |
-| stopband windows (stopband.window_shift_db, project row) | <= 0.2 dB | 0.12 | 1.12 (missed) | 0.11 | stopband, CI; on signoff/pending |
-| output step after decision 2 (top.step2_mv) | 7.5 to 12.5 mV | 10.28 | 10.11 | | top, CI (first landing: 9.46 and 8.83 with the first DAC) |
-| early comparator strobes (top.early_strobes, project row) | 0 | 0 | 0 | | top, CI |
-| common-mode start-up (startup.cm_settle_us) | <= 5 us | 0.13 | 0.09 | 0.17 | startup, CI |
-| switch settling (switch.settle_pct) | <= 0.1 % | 0.0068 | 0.0064 | 0.0070 | switch, schematic, first landing's CI |
-| switch oxide (switch.vgs_peak_v, project row) | <= 1.55 V | 1.37 | 1.27 | 1.47 | as above |
-| differential phase margin (stb.pm_diff_deg) | >= 55 deg | 82.1 | 79.8 | 81.3 | stb, CI |
-| common-mode phase margin (stb.pm_cm_deg) | >= 45 deg | 61.8 | 62.6 | 59.1 | stb, CI |
-| stb summing nodes from 0.30 V (stb.op_sum_dev_mv, project row) | <= 20 mV | 11.7 | 14.5 | 15.4 | stb, CI |
-| stb outputs from 0.55 V (stb.op_out_dev_mv, project row) | <= 10 mV | 11.2 (missed, -40 C) | 6.2 | 5.7 | stb, CI; on signoff/pending |
-| comparator polarity, early strobes (comp, project rows) | 0, 0 | 0, 0 | 0, 0 | 0, 0 | comp, schematic, `signoff sim` and crossings |
-| comparator threshold, 30 samples (compos.comp_offset_mv, project row) | <= 10 mV | | 5.19 | (5.06) | compos, schematic, `signoff sim` with 30 samples (seeds 1 to 30) on the present bench, not yet in CI (the CI run read 5.09 on the ramp bench); ff_hot reported, not in the row |
-| swap residual, 30 samples (compos.swap_residual_mv, project row) | <= 1.25 mV | | 0.56 | 0.69 | as above; the row runs at ss_cold and ff_hot; ff_hot_wcs 0.62 (`signoff sim sweep/crossings.toml`), where the ramp bench read 2.62 from a dip of q (doc/notes/strongarm-swap-residual.md) |
-| OTA input offset, 30 samples (otaos.ota_abs_offset_mv, project row) | <= 6 mV | | 5.59 | | otaos, CI, 30 samples; 300 samples outside CI: -6.54 to 5.59 mV, sigma 2.12 mV |
-| trim DAC step (dac.step_min_mv, dac.step_max_mv, project rows) | 1.25 to 1.40 mV | 1.288 to 1.293 | 1.284 to 1.290 | 1.293 to 1.296 | dac, extracted int1, CI |
-| INT1 summing-node cm, codes 0 and 63 (dac.cm_shift_mv, project row) | <= 5 mV | 1.14 | 1.04 | 0.98 | as above |
-| INT1 DC gain (int1.int1_dc_gain, signoff/int1.toml) | 1.0931 to 1.1377 | 1.1114 | 1.1114 | 1.1100 | int1, extracted, SIGNOFF PASS |
+| passband gain (tone.gain_db) | -6.5 to -5.5 dB | -6.13 | -6.15 | -6.11 | tone, extracted int1, CI |
+| THD, 0.8 Vppd, 200 kHz (tone.thd_db) | <= -50 dBc | -84.8 | -82.4 | -85.0 | tone, CI |
+| analog power (tone.power_mw) | <= 13 mW at tt | 7.86 | (3.81) | (12.68) | tone, CI |
+| droop at 1.25 MHz (stopband.droop_db) | <= 1 dB | 0.37 | 0.26 | 0.51 | stopband, last landing's CI (c954a0b, first sw_boot); this CI's stopband runs had not ended when this README was written |
+| rejection at 2.125 MHz (stopband.rej_2125k_db) | >= 40 dB | 58.5 | 58.6 | 58.5 | as above; quantised ladder 59.1 |
+| rejection at 3 MHz (stopband.rej_3m_db) | >= 40 dB | 71.2 | 71.8 | 71.1 | as above; quantised ladder 71.4 |
+| stopband windows (stopband.window_shift_db, project row) | <= 0.2 dB | 0.12 | 1.12 (missed) | 0.11 | as above; on signoff/pending |
+| output step after decision 2 (top.step2_mv) | 7.5 to 12.5 mV | 10.40 | 10.32 | 10.47 | top, CI |
+| early comparator strobes (top.early_strobes, project row) | 0 | 0 | 0 | 0 | top, CI |
+| common-mode start-up (startup.cm_settle_us) | <= 5 us | 0.13 | 0.05 | 0.13 | startup, CI |
+| switch settling (switch.settle_pct) | <= 0.1 % | 0.034 | 0.039 | 0.029 | switch, schematic, CI |
+| switch oxide (switch.vgs_peak_v, project row) | <= 1.55 V | 1.40 | 1.30 | 1.51 | as above |
+| differential phase margin (stb.pm_diff_deg) | >= 55 deg | 81.7 | 81.3 | 80.9 | stb, schematic, CI |
+| common-mode phase margin (stb.pm_cm_deg) | >= 45 deg | 60.8 | 61.7 | 58.1 | stb, CI |
+| stb summing nodes from 0.30 V (stb.op_sum_dev_mv, project row) | <= 20 mV | 11.2 | 9.5 | 16.3 | stb, CI |
+| stb outputs from 0.55 V (stb.op_out_dev_mv, project row) | <= 10 mV | 4.4 | 6.3 | 6.4 | stb, CI |
+| stb held point against its transient (stb.op_tran_diff_mv, project row) | <= 2 mV | 3.92 (missed) | 4.46 (missed) | 3.26 (missed) | stb, CI; on signoff/pending (review X6) |
+| comparator polarity, early strobes (comp, project rows) | 0, 0 | 0, 0 | 0, 0 | 0, 0 | comp, schematic, CI |
+| comparator threshold, 30 samples (compos.comp_offset_mv, project row) | <= 10 mV | | 5.31 | (5.06) | compos, schematic, CI, seeds 1 to 30 |
+| swap residual, 30 samples (compos.swap_residual_mv, project row) | <= 1.25 mV | | 1.06 | 0.81 | compos, CI; margin on signoff/pending |
+| OTA input offset, 30 samples (otaos.ota_abs_offset_mv, project row) | <= 6 mV | | 5.59 | | otaos, CI; 300 samples outside CI: sigma 2.12 mV |
+| trim DAC step (dac.step_min_mv, dac.step_max_mv, project rows) | 1.25 to 1.40 mV | 1.290 to 1.294 | 1.282 to 1.290 | 1.295 to 1.300 | dac, extracted int1, CI |
+| INT1 summing-node cm, codes 0 and 63 (dac.cm_shift_mv, project row) | <= 5 mV | 1.20 | 1.17 | 1.18 | as above |
+| INT1 DC gain (int1.int1_dc_gain, signoff/int1.toml) | 1.0931 to 1.1377 | 1.1101 | | | int1, extracted, CI: SIGNOFF PASS |
 | offset after calibration, cycles, model agreement | see signoff/pending | - | - | - | model, not built yet |
 
-The rows run on "extracted int1" in CI took the first cut of int1's layout; the present one
-(dummies, the common-centroid capacitor order, less wiring on INT1's summing nodes and
-outputs: doc/notes/int1-layout.md) has been through `signoff run signoff/int1.toml` only, not
-yet through a whole-core run. The CI column comes from the clean-clone run of .ci/run (empty
-HOME) started at 18:09 on commit c954a0b; figures left blank had not been printed when this README was written, and that
-run's verdict is in the closing record of this landing, not here. Its whole-core runs took 50
-to 70 minutes each with eight runs sharing the eight cores (stopband at tt the longest). The
-THD at ss_cold (-50.4 dBc against -84.2 in the first landing) and the gain at ff_hot (-6.46 dB)
-are met with little margin and not yet traced; both stand on signoff/pending as findings.
+Against the last landing's CI, THD at ss_cold went from -50.4 to -82.4 dBc and the gain at
+ff_hot from -6.46 to -6.11 dB: int1's extraction had put 30 to 74 fF on each bootstrapped
+switch's boosted nodes, which the sw_boot cell now carries (doc/notes/sw-boot-node-wiring.md,
+review X3 and X5). The stb bench builds INT1 from its cells, not from the extraction.
 
 Power at ss_cold and ff_hot is printed by the same bench; its row holds at tt only. The OTA on
 its own (benches/ota.sp, run outside signoff with the same netlists, 2 pF a side, unity
@@ -119,7 +116,8 @@ make          # the filter at typical: netlists, logic, then the tone bench on t
 make check    # the tests, signoff run on every configuration, and signoff/pending
 ```
 
-`make` prints the tone bench's gain, THD and power after about 40 minutes on one thread (39.5 min at tt this round); its
+`make` prints the tone bench's gain, THD and power after about 30 minutes on one thread (a 16 us record took 39.5 min
+at tt; the record is now 12 us, a quarter shorter); its
 deck, log and figures are left in `build/signoff/ullscf.sim.tone/`. `make check` is what CI runs (`.ci/run`).
 
 ## Blocks
@@ -225,8 +223,16 @@ found (doc/notes/core-run-cost.md, doc/attempts/run_cost.md). Measured this roun
 `signoff sim` at tt on the schematic, the machine partly loaded: tone (16 us) 39.5 min,
 stopband (15.1 us, for its settled windows) 37.5 min at 2e-4, and top (17.9 us, with Icarus)
 29 min at 1e-3 with the machine overloaded. Each is over the 15 minutes a whole-core run that
-we aim at, and run_cost stays on signoff/pending. The whole CI's minutes and CPU-minutes are
-in the closing record of the clean-clone run below.
+we aim at, and run_cost stays on signoff/pending.
+
+In the clean-clone CI run of d39238e (8 cores, `signoff run -j 9`; for its first 30 minutes
+four probe runs of our own shared the machine), the tone runs (16 us) took 50 to 52 CPU-minutes
+each with int1 extracted (282 time points a clock at tt), top 73 minutes of analysis at tt,
+startup 13 to 14, and the three stopband runs more than 100 CPU-minutes each: they had not ended
+118 minutes after the start, when this was written, so that run's whole time and CPU-minutes
+were not taken. The last landing's CI took 113.6 minutes (6814 s) on 8 cores. The tone record is
+now 12 us (about a quarter less); the stopband record, the longest run, is unchanged, and the
+whole CI is near the 120 minutes a landing may take.
 
 The dac bench (INT1 with the trim DAC, 114 clocks) takes about 4 minutes a corner. The stb
 bench runs a 14-clock transient of its five networks and 24 AC sweeps, 5.5 to 6.5 CPU-minutes a

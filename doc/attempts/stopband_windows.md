@@ -9,3 +9,7 @@ and ff_hot and was missed at ss_cold.
 | 1 | record 15.1 us, windows from 8 and 9 us, stopband tones 0.4 Vppd, passband tones 0.1 Vppd | tt 0.12, ss_cold 1.12 (missed), ff_hot 0.11 dB | clean-clone CI of c954a0b, extracted int1 (first cut) |
 | 2 | a 20.1 us record at ss_cold, to read windows from 8 to 13 us and see where the figures settle | no figure: ngspice had not ended after the bench's 90 min time-out with seven other runs on the machine | `signoff sim ... stopband --corner ss_cold`, extracted int1, on 1e26bf5 |
 | 3 | sw_boot C1 14 um and M2 2 um with its wiring estimates (doc/notes/sw-boot-node-wiring.md): the extracted int1's input switches had been short of gate drive at ss_cold, which also distorted the tone (X3) | see below | `signoff sim ... stopband --corner ss_cold`, extracted int1, on 63110ee |
+
+Attempt 3's figure: the clean-clone CI run of d39238e (sw_boot C1 14 um, M2 3 um) had not
+finished its stopband runs (over 100 CPU-minutes each) when this record was written; the
+landing's CI prints it. The row stays on signoff/pending until a run shows it met.

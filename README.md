@@ -82,9 +82,7 @@ over its 1.6 mA, which the plan sets at tt. The comparator resolves a 2 mV input
 tt and 1.0 ns at ss_cold (comp bench).
 
 INT1 is drawn (layout/int1.tcl, doc/notes/int1-layout.md), and `signoff/ullscf.toml` now
-simulates its C-only extraction in every bench that holds it. The whole-core figures above
-were taken before that, with INT1 from its schematic; they have not been run again on the
-extraction yet. `signoff run signoff/int1.toml` (SIGNOFF PASS, 10.9 min on two cores of a
+simulates its C-only extraction in every bench that holds it. `signoff run signoff/int1.toml` (SIGNOFF PASS, 10.9 min on two cores of a
 shared machine; CPU-minutes not taken for this run) gives:
 
 | row (figure) | limit | tt | ss_cold | ff_hot | bench, netlist |

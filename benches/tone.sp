@@ -13,7 +13,7 @@ rsn srcn inn 200
 .include core_options.spice
 * The record: 7 us to settle, then one period of the tone (125 clocks). Against two periods
 * from 6 us (16 us of run) it read the same gain within 0.001 dB at ss_cold and ff_hot, and a
-* THD within 2 dB of it (doc/notes/core-run-cost.md); it saves a quarter of the run.
+* THD within 2 dB of it (doc/notes/core-run-cost.md); the record is a quarter shorter.
 .tran 2n 12.04u 0 2n uic
 .save v(outp) v(outn) v(vdd) i(vdd)
 

@@ -55,7 +55,7 @@ of the present deck was not yet through CI).
 | OTA input offset, 30 samples (otaos.ota_abs_offset_mv, project row) | <= 6 mV | | 5.59 | | otaos, CI; 300 samples outside CI: sigma 2.12 mV |
 | trim DAC step (dac.step_min_mv, dac.step_max_mv, project rows) | 1.25 to 1.40 mV | 1.290 to 1.294 | 1.282 to 1.290 | 1.295 to 1.300 | dac, extracted int1, CI |
 | INT1 summing-node cm, codes 0 and 63 (dac.cm_shift_mv, project row) | <= 5 mV | 1.20 | 1.17 | 1.18 | as above |
-| INT1 DC gain (int1.int1_dc_gain, signoff/int1.toml) | 1.0931 to 1.1377 | 1.1101 | | | int1, extracted, CI: SIGNOFF PASS |
+| INT1 DC gain (int1.int1_dc_gain, signoff/int1.toml) | 1.0931 to 1.1377 | 1.1114 | 1.1123 | 1.1101 | int1, extracted, CI: SIGNOFF PASS |
 | offset after calibration, cycles, model agreement | see signoff/pending | - | - | - | model, not built yet |
 
 Against the last landing's CI, THD at ss_cold went from -50.4 to -82.4 dBc and the gain at
@@ -87,7 +87,7 @@ shared machine; CPU-minutes not taken for this run) gives:
 
 | row (figure) | limit | tt | ss_cold | ff_hot | bench, netlist |
 |---|---|---|---|---|---|
-| INT1 DC gain (int1.dc_gain, project row) | 1.0931 to 1.1377 | 1.1114 | 1.1114 | 1.1100 | int1, extracted int1 |
+| INT1 DC gain (int1.dc_gain, project row) | 1.0931 to 1.1377 | 1.1114 | 1.1123 | 1.1101 | int1, extracted int1, CI of d39238e |
 | DRC, kit's KLayout deck | 0 errors | 0 | | | layout/int1.tcl |
 | LVS, Magic and netgen | match | match | | | layout/int1.tcl |
 

@@ -113,7 +113,7 @@ Vkin kin_hand 0 {cin1/(cd1+c21)}
 
 .ic v(s1p)=0.3 v(s1n)=0.3 v(v1p)=0.55 v(v1n)=0.55 v(xint1.cmc)=0.4
 + v(s2p)=0.3 v(s2n)=0.3 v(s3p)=0.3 v(s3n)=0.3 v(vcmo)=0.55 v(vcmi)=0.3
-* reltol 2e-4, as the whole-core benches. 1e-3 took 2.5 min at tt against 4 and moved the steps
+* reltol 2e-4 (the whole-core decks run at 1e-3). 1e-3 here took 2.5 min at tt against 4 and moved the steps
 * by under 0.0005 mV, but stopped with "timestep too small" at ibias in one mismatch sample of six.
 .options reltol=2e-4
 .tran 0.5n 4570n uic

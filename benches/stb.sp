@@ -324,7 +324,7 @@ set ynodes = ( x1.xlp.y x1.xln.y x1.xbd1.xlp.y x1.xbd1.xln.y x1.xb21.xlp.y x1.xb
 * TRANSIENT WITH THE PHASES RUNNING
 * Values at the end of each phase of the last cycle, 0.5 ns before the early phase falls, and
 * the same four cycles earlier to show that the network has settled.
-* reltol 2e-4 as in the whole-core decks: the values taken below move by well under 1 mV
+* reltol 2e-4 (the whole-core decks run at 1e-3): the values taken below move by well under 1 mV
 option reltol=2e-4
 * A 1 Tohm shunt on every node lets the operating points converge by gmin stepping at every
 * corner; without it the transient's starting point at ss_cold, -40 C fell back to ngspice's

@@ -6,7 +6,7 @@ round). The first whole circuit was reviewed from its netlists and CI records (D
 plan's revision for run cost and the DAC before it was filed (P1 to P5), and the common-mode-free
 trim DAC's scheme before the cell changed (F1 to F4). Later rows are faults found by running:
 L1 and L2 while drawing int1, L4 while mending L3 (found by reading the first drawing against
-the specification's part "int1 drawn"), X1 and X2 in the crossing and mismatch runs, X3 to X6
+the specification's part "int1 drawn"), X1 and X2 in the crossing and mismatch runs, X3 to X7
 in the whole-core runs and the CI's schedule. Each row
 gives the failing case, its severity, what the design does about it, and the bench, test or run
 that answers it. A row whose answer is not built yet says so and stands on signoff/pending.
@@ -295,3 +295,11 @@ that answers it. A row whose answer is not built yet says so and stands on signo
      - not fixed: the held point does not model the charge the bootstrap bottom plates draw
        from each output at every turn-on; the margins come from the held point
      - on signoff/pending (ullscf:spec:stb_op_agreement), doc/attempts/stb_op_agreement.md
+   * - X7
+     - The stopband runs took more than 116 CPU-minutes each in the clean-clone CI run of
+       d39238e, against 50 for the tone runs on the same core, and that CI would not land in
+       120 minutes: the deck summed its tones with four SIN sources in series a side
+     - high (CI)
+     - one B source a side sums the four tones; a 0.8 us probe at tt went from 20.9 to 3.2
+       minutes, the same waveform to 3e-15 V (doc/notes/stopband-source-stack.md)
+     - stopband in the clean-clone CI run; README, Run cost

@@ -7,9 +7,13 @@ and ff_hot and was missed at ss_cold.
 | attempt | what was changed | figure | run |
 |---|---|---|---|
 | 1 | record 15.1 us, windows from 8 and 9 us, stopband tones 0.4 Vppd, passband tones 0.1 Vppd | tt 0.12, ss_cold 1.12 (missed), ff_hot 0.11 dB | clean-clone CI of c954a0b, extracted int1 (first cut) |
-| 2 | a 20.1 us record at ss_cold, to read windows from 8 to 13 us and see where the figures settle | no figure: ngspice had not ended after the bench's 90 min time-out with seven other runs on the machine | `signoff sim ... stopband --corner ss_cold`, extracted int1, on 1e26bf5 |
-| 3 | sw_boot C1 14 um and M2 2 um with its wiring estimates (doc/notes/sw-boot-node-wiring.md): the extracted int1's input switches had been short of gate drive at ss_cold, which also distorted the tone (X3) | see below | `signoff sim ... stopband --corner ss_cold`, extracted int1, on 63110ee |
+| 2 | a 20.1 us record at ss_cold, to read windows from 8 to 13 us and see where the figures settle | no figure: ngspice had not ended after the bench's 90 min time-out with seven other runs on the machine (the tones' series SIN sources, found later, doc/notes/stopband-source-stack.md) | `signoff sim ... stopband --corner ss_cold`, extracted int1, on 1e26bf5 |
+| 3 | sw_boot C1 14 um and M2 2 um with its wiring estimates (doc/notes/sw-boot-node-wiring.md): the extracted int1's input switches had been short of gate drive at ss_cold, which also distorted the tone (X3) | met: tt 0.115, ss_cold 0.124, ff_hot 0.122 dB | see below |
 
-Attempt 3's figure: the clean-clone CI run of d39238e (sw_boot C1 14 um, M2 3 um) had not
-finished its stopband runs (over 100 CPU-minutes each) when this record was written; the
-landing's CI prints it. The row stays on signoff/pending until a run shows it met.
+Attempt 3's figure: the clean-clone CI run of d39238e (sw_boot C1 14 um, M2 3 um) did not end
+its stopband runs: their tones came from SIN sources in series, which made each run six times
+slower (doc/notes/stopband-source-stack.md). With one B source a side and reltol 1e-3, on the
+same circuit, `signoff sim signoff/ullscf.toml stopband` read 0.124 dB at ss_cold and 0.122 at
+ff_hot (extracted int1, `--corner ss_cold,ff_hot`), and a hand run of the same deck at tt 0.115
+dB. The row is met at every corner and is off signoff/pending; the clean-clone CI prints it
+again.

@@ -73,3 +73,31 @@ The gain holds within 0.001 dB; THD moves by up to 2 dB, more than 25 dB inside 
 row, and the later windows show that what is left at 7 us is the start's ringing, which only
 makes THD read worse. The tone deck now runs to 12.04 us (was 16.01): a quarter less time. Not
 yet run in CI when this was written.
+
+## reltol 1e-3 again
+With the stopband deck's source stack gone (stopband-source-stack.md), the four whole-core decks
+were run at reltol 1e-3 on the present core (int1 extracted, sw_boot C1 14 um, phasegen with its
+well fix): tone (16 us), stopband (15.1 us) and top at tt by hand from the run folders of the
+clean-clone CI run of d39238e, five or six runs sharing eight cores; then tone (12.04 us),
+stopband, top and startup at ss_cold and ff_hot and startup at tt with `signoff sim` on the
+present decks, ten runs on eight cores. None stopped. Copies of the tone and stopband decks at tt with 20 fF on
+each of phasegen's four floating wells ran the same, so those stay out.
+
+| run | reltol 2e-4 (clean-clone CI of d39238e unless said) | reltol 1e-3 |
+|---|---|---|
+| tone tt, 16 us: gain / THD (250 clocks from 6 us) / power | -6.13 dB / -84.8 dBc / 7.86 mW; 282 points a clock, 50 to 52 CPU-min | -6.126 / -84.75 / 7.864; 152 points a clock, 31.4 min |
+| tone ss_cold, 12.04 us: gain / THD (125 from 7 us) | -6.150 / -84.6 (signoff sim with sw_boot M2 2 um, the table above) | -6.152 / -84.57; 27 min |
+| tone ff_hot, 12.04 us | -6.115 / -86.7 (as above) | -6.111 / -86.25; 27 min |
+| stopband tt: droop / rej 2.125 / rej 3 MHz / window shift | 0.226 / 58.29 / 69.98 / 0.122 dB; 279 points a clock, 57 min (hand run, same deck and circuit) | 0.225 / 58.31 / 69.99 / 0.115 dB; 151 points a clock, 28.7 min |
+| stopband ss_cold | not ended in that CI | 0.256 / 58.13 / 69.78 / 0.124; 34 min |
+| stopband ff_hot | not ended in that CI | 0.224 / 58.47 / 70.15 / 0.122; 32 min |
+| top tt: step2 / decision-1 output | 10.3996 mV / 389.97 uV; 73 min of analysis | 10.3996 / 390.48 uV; 34.4 min |
+| top ss_cold | 10.32 | 10.326; 39.4 min |
+| top ff_hot | 10.47 | 10.464; 37.2 min |
+| startup tt / ss_cold / ff_hot, cm settle | 0.13 / 0.05 / 0.13 us | 0.130 / 0.089 / 0.129 us; about 8 min |
+
+The move is a few thousandths of a dB in gain, under 0.5 dB in a THD 35 dB inside its limit,
+0.03 dB in rejection and 0.007 dB in the window shift at tt, a few microvolts in top's samples, and 0.04 us in startup's settling time at ss_cold (a
+threshold crossing, limit 5 us). The run times above are with every core busy; each is still
+over the 15 minutes a run that the specification aims at, and run_cost stays on pending with the
+clean-clone CI's figures.

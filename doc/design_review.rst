@@ -292,8 +292,9 @@ that answers it. A row whose answer is not built yet says so and stands on signo
        above the running network's at the end of p1 (tt): stb_op_agreement reads 2.62 and
        3.69 mV against 2
      - low
-     - not fixed: the held point does not model the charge the bootstrap bottom plates draw
-       from each output at every turn-on; the margins come from the held point
+     - not fixed: an average load current of 8 uA on each output in the held point changed
+       nothing and a cycle-average CMFB state made it worse (three attempts); the cause is not
+       found; the margins come from the held point
      - on signoff/pending (ullscf:spec:stb_op_agreement), doc/attempts/stb_op_agreement.md
    * - X7
      - The stopband runs took more than 116 CPU-minutes each in the clean-clone CI run of

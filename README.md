@@ -27,21 +27,21 @@ its C-only extraction in every whole-core bench, SPICE levels above), at the spe
 (1.2 V, 27 C), ss_cold (ss, 1.08 V, -40 C, wcs passives) and ff_hot (ff, 1.32 V, 85 C, bcs
 passives). Short benches also run each corner at -40 and 85 C; their column gives the worst.
 "CI" is `signoff run signoff/ullscf.toml` in a clean-clone run of .ci/run (empty HOME) on
-commit d39238e, started 00:32 on 2026-12-24 (tone with its former 16 us record; the 12 us record
-of the present deck was not yet through CI).
+commit 2e00dae, started 07:01 on 2026-12-24 (59.2 minutes on 8 cores; every whole-core deck at
+reltol 1e-3). Later commits changed only documents and signoff/pending's wording.
 
 | row (figure) | limit | tt | ss_cold | ff_hot | bench, netlist, run |
 |---|---|---|---|---|---|
-| passband gain (tone.gain_db) | -6.5 to -5.5 dB | -6.13 | -6.15 | -6.11 | tone, extracted int1, CI |
-| THD, 0.8 Vppd, 200 kHz (tone.thd_db) | <= -50 dBc | -84.8 | -82.4 | -85.0 | tone, CI |
+| passband gain (tone.gain_db) | -6.5 to -5.5 dB | -6.126 | -6.152 | -6.111 | tone, extracted int1, CI |
+| THD, 0.8 Vppd, 200 kHz (tone.thd_db) | <= -50 dBc | -86.2 | -84.6 | -86.3 | tone, CI |
 | analog power (tone.power_mw) | <= 13 mW at tt | 7.86 | (3.81) | (12.68) | tone, CI |
-| droop at 1.25 MHz (stopband.droop_db) | <= 1 dB | 0.37 | 0.26 | 0.51 | stopband, last landing's CI (c954a0b, first sw_boot); this CI's stopband runs had not ended when this README was written |
-| rejection at 2.125 MHz (stopband.rej_2125k_db) | >= 40 dB | 58.5 | 58.6 | 58.5 | as above; quantised ladder 59.1 |
-| rejection at 3 MHz (stopband.rej_3m_db) | >= 40 dB | 71.2 | 71.8 | 71.1 | as above; quantised ladder 71.4 |
-| stopband windows (stopband.window_shift_db, project row) | <= 0.2 dB | 0.12 | 1.12 (missed) | 0.11 | as above; on signoff/pending |
+| droop at 1.25 MHz (stopband.droop_db) | <= 1 dB | 0.23 | 0.26 | 0.22 | stopband, extracted int1, CI |
+| rejection at 2.125 MHz (stopband.rej_2125k_db) | >= 40 dB | 58.3 | 58.1 | 58.5 | stopband, CI; quantised ladder 59.1 |
+| rejection at 3 MHz (stopband.rej_3m_db) | >= 40 dB | 70.0 | 69.8 | 70.2 | stopband, CI; quantised ladder 71.4 |
+| stopband windows (stopband.window_shift_db, project row) | <= 0.2 dB | 0.11 | 0.12 | 0.12 | stopband, CI |
 | output step after decision 2 (top.step2_mv) | 7.5 to 12.5 mV | 10.40 | 10.32 | 10.47 | top, CI |
 | early comparator strobes (top.early_strobes, project row) | 0 | 0 | 0 | 0 | top, CI |
-| common-mode start-up (startup.cm_settle_us) | <= 5 us | 0.13 | 0.05 | 0.13 | startup, CI |
+| common-mode start-up (startup.cm_settle_us) | <= 5 us | 0.13 | 0.09 | 0.13 | startup, CI |
 | switch settling (switch.settle_pct) | <= 0.1 % | 0.034 | 0.039 | 0.029 | switch, schematic, CI |
 | switch oxide (switch.vgs_peak_v, project row) | <= 1.55 V | 1.40 | 1.30 | 1.51 | as above |
 | differential phase margin (stb.pm_diff_deg) | >= 55 deg | 81.7 | 81.3 | 80.9 | stb, schematic, CI |
@@ -82,12 +82,12 @@ over its 1.6 mA, which the plan sets at tt. The comparator resolves a 2 mV input
 tt and 1.0 ns at ss_cold (comp bench).
 
 INT1 is drawn (layout/int1.tcl, doc/notes/int1-layout.md), and `signoff/ullscf.toml` now
-simulates its C-only extraction in every bench that holds it. `signoff run signoff/int1.toml` (SIGNOFF PASS, 10.9 min on two cores of a
+simulates its C-only extraction in every bench that holds it. `signoff run signoff/int1.toml` (SIGNOFF PASS in the CI run of 2e00dae; alone it took 10.9 min on two cores of a
 shared machine; CPU-minutes not taken for this run) gives:
 
 | row (figure) | limit | tt | ss_cold | ff_hot | bench, netlist |
 |---|---|---|---|---|---|
-| INT1 DC gain (int1.dc_gain, project row) | 1.0931 to 1.1377 | 1.1114 | 1.1123 | 1.1101 | int1, extracted int1, CI of d39238e |
+| INT1 DC gain (int1.dc_gain, project row) | 1.0931 to 1.1377 | 1.1114 | 1.1123 | 1.1101 | int1, extracted int1, CI of 2e00dae (same figures as d39238e) |
 | DRC, kit's KLayout deck | 0 errors | 0 | | | layout/int1.tcl |
 | LVS, Magic and netgen | match | match | | | layout/int1.tcl |
 
@@ -114,8 +114,9 @@ make          # the filter at typical: netlists, logic, then the tone bench on t
 make check    # the tests, signoff run on every configuration, and signoff/pending
 ```
 
-`make` prints the tone bench's gain, THD and power after about 30 minutes on one thread (a 16 us record took 39.5 min
-at tt; the record is now 12 us, a quarter shorter); its
+`make` prints the tone bench's gain, THD and power after about 25 minutes on one thread (the
+12.04 us record at reltol 1e-3 took 27 minutes at ss_cold and at ff_hot with ten runs sharing
+eight cores, and a 16 us record at tt 31 minutes with six); its
 deck, log and figures are left in `build/signoff/ullscf.sim.tone/`. `make check` is what CI runs (`.ci/run`).
 
 ## Blocks
@@ -213,24 +214,32 @@ the exact tone frequencies (`tools/spectrum.py`). Whole-core decks start from .i
 
 ### Run cost
 
-Each whole-core run is one ngspice thread. The decks run gear at reltol 2e-4 with KLU and a
+Each whole-core run is one ngspice thread. The decks run gear at reltol 1e-3 with KLU and a
 2 ns step ceiling (benches/core_options.spice), and top with xtrtol = 7, which halved its time
-points. At the default reltol 1e-3 the core ran in half the time points, but it stopped with
-"timestep too small" at vcmo as p1e rose, once in every 3 to 9 us of record; the cause was not
-found (doc/notes/core-run-cost.md, doc/attempts/run_cost.md). Measured this round with
-`signoff sim` at tt on the schematic, the machine partly loaded: tone (16 us) 39.5 min,
-stopband (15.1 us, for its settled windows) 37.5 min at 2e-4, and top (17.9 us, with Icarus)
-29 min at 1e-3 with the machine overloaded. Each is over the 15 minutes a whole-core run that
-we aim at, and run_cost stays on signoff/pending.
+points. Earlier cores stopped at reltol 1e-3 with "timestep too small" at vcmo and ran at 2e-4;
+the present core ran every whole-core deck through at 1e-3 at every corner, with the figures
+within hundredths of a dB and a few microvolts of 2e-4 (doc/notes/core-run-cost.md, "reltol 1e-3
+again"); the cause of the earlier stops was not found. The stopband deck once summed its tones
+with SIN sources in series, which made each of its runs six times slower and kept the previous
+submission's CI from ending in 120 minutes (doc/notes/stopband-source-stack.md); one B source a
+side now sums them.
 
-In the clean-clone CI run of d39238e (8 cores, `signoff run -j 9`; for its first 30 minutes
-four probe runs of our own shared the machine), the tone runs (16 us) took 50 to 52 CPU-minutes
-each with int1 extracted (282 time points a clock at tt), top 73 minutes of analysis at tt,
-startup 13 to 14, and the three stopband runs more than 100 CPU-minutes each: they had not ended
-118 minutes after the start, when this was written, so that run's whole time and CPU-minutes
-were not taken. The last landing's CI took 113.6 minutes (6814 s) on 8 cores. The tone record is
-now 12 us (about a quarter less); the stopband record, the longest run, is unchanged, and the
-whole CI is near the 120 minutes a landing may take.
+The clean-clone CI run of 2e00dae (8 cores, `signoff run -j 9`, empty HOME, nothing else on the
+machine) took 59.2 minutes and 407 CPU-minutes (`/usr/bin/time -v sh .ci/run`: 24354 s user,
+71 s system). Its whole-core runs, each one thread with every core busy (minutes from deck to
+log):
+
+| bench | record | tt | ss_cold | ff_hot |
+|---|---|---|---|---|
+| tone | 12.04 us, 301 clocks; 152 time points a clock at tt | 30 | 31 | 30 |
+| stopband | 15.1 us, 377 clocks | 36 | 38 | 36 |
+| top | 17.95 us, 449 clocks, with Icarus | 41 | 42 | 40 |
+| startup | 6 us | 10 | 10 | 10 |
+
+They make 354 of the 407 CPU-minutes. Each is over the 15 minutes a run that the specification
+aims at, the CI is over the 45 minutes on 8 cores aimed at, and the sum is twice the 200
+CPU-minutes that would let CI land on two cores: run_cost stays on signoff/pending with these
+figures (four attempts, doc/attempts/run_cost.md).
 
 The dac bench (INT1 with the trim DAC, 114 clocks) takes about 4 minutes a corner. The stb
 bench runs a 14-clock transient of its five networks and 24 AC sweeps, 5.5 to 6.5 CPU-minutes a

@@ -8,7 +8,7 @@ the machine full; CI at most 45 min on 8 cores; the sum reported in CPU-minutes,
 | 1 | core cut from 1022 to 514 MOS; reltol 2e-4, 0.5 ns ceiling | tone 33 to 39 min, stopband 24 to 27, top about 60; CI about 90 min | clean-clone CI of the first whole core |
 | 2 | reltol 1e-3 with KLU and a 2 ns ceiling (144 points a clock against 307), xtrtol = 7 in top (half its points) | top at tt 29 min with the machine overloaded (load 13); tone and stopband at tt stopped with "timestep too small" at vcmo (4.53, 8.25, 2.65, 0.81, 7.29 us), also with rshunt or abstol loosened | `signoff sim` at tt, schematic; doc/notes/core-run-cost.md |
 | 3 | back to reltol 2e-4, keeping KLU, the 2 ns ceiling and xtrtol; stopband record 15.1 us for its settled windows | see the README's Run cost, from the clean-clone CI run | clean-clone CI |
-| 4 | stopband's tones from one B source a side (the four SIN sources in series had made each stopband run six times slower, doc/notes/stopband-source-stack.md); whole-core decks at reltol 1e-3 again, where the present core no longer stops; tone record 12.04 us | with ten runs on eight cores (`signoff sim`): tone 27 min, stopband 32 to 34, top 34 to 40, startup about 8; the whole CI in the README's Run cost | `signoff sim` at ss_cold and ff_hot, hand runs at tt; clean-clone CI |
+| 4 | stopband's tones from one B source a side (the four SIN sources in series had made each stopband run six times slower, doc/notes/stopband-source-stack.md); whole-core decks at reltol 1e-3 again, where the present core no longer stops; tone record 12.04 us | clean-clone CI of 2e00dae: 59.2 min and 407 CPU-min on 8 cores; tone 30 to 31 min, stopband 36 to 38, top 40 to 42, startup 10 (each one thread, every core busy) | `signoff sim` at ss_cold and ff_hot, hand runs at tt; clean-clone CI |
 
 The landing of d39238e's successor did not finish its CI within 120 minutes: the three stopband
 runs of attempt 3 had not ended. Attempt 4 is the answer to that; the row stays on pending while

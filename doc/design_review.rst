@@ -303,4 +303,4 @@ that answers it. A row whose answer is not built yet says so and stands on signo
      - high (CI)
      - one B source a side sums the four tones; a 0.8 us probe at tt went from 20.9 to 3.2
        minutes, the same waveform to 3e-15 V (doc/notes/stopband-source-stack.md)
-     - stopband in the clean-clone CI run; README, Run cost
+     - stopband in the clean-clone CI run of 2e00dae: 36 to 38 minutes a run; README, Run cost

@@ -28,7 +28,8 @@ its C-only extraction in every whole-core bench, SPICE levels above), at the spe
 passives). Short benches also run each corner at -40 and 85 C; their column gives the worst.
 "CI" is `signoff run signoff/ullscf.toml` in a clean-clone run of .ci/run (empty HOME) on
 commit 2e00dae, started 07:01 on 2026-12-24 (59.2 minutes on 8 cores; every whole-core deck at
-reltol 1e-3). Later commits changed only documents and signoff/pending's wording.
+reltol 1e-3). Later commits changed only documents, comments in a deck and the
+configuration, and signoff/pending (wording, and one part row from the crossings).
 
 | row (figure) | limit | tt | ss_cold | ff_hot | bench, netlist, run |
 |---|---|---|---|---|---|
@@ -114,9 +115,9 @@ make          # the filter at typical: netlists, logic, then the tone bench on t
 make check    # the tests, signoff run on every configuration, and signoff/pending
 ```
 
-`make` prints the tone bench's gain, THD and power after about 25 minutes on one thread (the
-12.04 us record at reltol 1e-3 took 27 minutes at ss_cold and at ff_hot with ten runs sharing
-eight cores, and a 16 us record at tt 31 minutes with six); its
+`make` prints the tone bench's gain, THD and power after about 30 minutes on one thread (the
+12.04 us record at reltol 1e-3 took 30 minutes at tt in the clean-clone CI with every core busy;
+it was not timed alone); its
 deck, log and figures are left in `build/signoff/ullscf.sim.tone/`. `make check` is what CI runs (`.ci/run`).
 
 ## Blocks
@@ -217,15 +218,15 @@ the exact tone frequencies (`tools/spectrum.py`). Whole-core decks start from .i
 Each whole-core run is one ngspice thread. The decks run gear at reltol 1e-3 with KLU and a
 2 ns step ceiling (benches/core_options.spice), and top with xtrtol = 7, which halved its time
 points. Earlier cores stopped at reltol 1e-3 with "timestep too small" at vcmo and ran at 2e-4;
-the present core ran every whole-core deck through at 1e-3 at every corner, with the figures
-within hundredths of a dB and a few microvolts of 2e-4 (doc/notes/core-run-cost.md, "reltol 1e-3
+the present core ran every whole-core deck through at 1e-3 at every corner, with gain and
+rejection within 0.03 dB, THD within 0.5 dB and top's samples within 1 uV of 2e-4 (doc/notes/core-run-cost.md, "reltol 1e-3
 again"); the cause of the earlier stops was not found. The stopband deck once summed its tones
 with SIN sources in series, which made each of its runs six times slower and kept the previous
 submission's CI from ending in 120 minutes (doc/notes/stopband-source-stack.md); one B source a
 side now sums them.
 
-The clean-clone CI run of 2e00dae (8 cores, `signoff run -j 9`, empty HOME, nothing else on the
-machine) took 59.2 minutes and 407 CPU-minutes (`/usr/bin/time -v sh .ci/run`: 24354 s user,
+The clean-clone CI run of 2e00dae (8 cores, `signoff run -j 9`, empty HOME; in its first 15
+minutes three stb runs of our own, one thread each, shared the machine) took 59.2 minutes and 407 CPU-minutes (`/usr/bin/time -v sh .ci/run`: 24354 s user,
 71 s system). Its whole-core runs, each one thread with every core busy (minutes from deck to
 log):
 

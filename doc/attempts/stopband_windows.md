@@ -15,5 +15,6 @@ its stopband runs: their tones came from SIN sources in series, which made each 
 slower (doc/notes/stopband-source-stack.md). With one B source a side and reltol 1e-3, on the
 same circuit, `signoff sim signoff/ullscf.toml stopband` read 0.124 dB at ss_cold and 0.122 at
 ff_hot (extracted int1, `--corner ss_cold,ff_hot`), and a hand run of the same deck at tt 0.115
-dB. The row is met at every corner and is off signoff/pending; the clean-clone CI prints it
-again.
+dB. The clean-clone CI of 2e00dae read the same 0.115, 0.124 and 0.122 dB; the same deck at tt
+at reltol 2e-4 (a hand run) read 0.122 dB. The row is met at every corner and is off
+signoff/pending.

@@ -29,4 +29,5 @@ same waveform to within 3e-15 V over 5 us (a separate deck with both).
 
 ## Fix
 benches/stopband.sp drives each input with one B source that sums the four tones. Nothing in
-the circuit changed. The README's run cost gives the stopband run times of the next CI run.
+the circuit changed. In the clean-clone CI of 2e00dae (reltol 1e-3) each stopband run took 36 to
+38 minutes with every core busy (README, Run cost).

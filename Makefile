@@ -54,13 +54,9 @@ doc/int1_layout.png: build/layout/int1.gds layout/int1_png.py
 filter: netlists logic layout
 	signoff sim signoff/ullscf.toml tone --corner tt
 
-test: netlists logic build/cal_check.vvp
+# tests/test_logic_bench.py runs the logic's Icarus benches (tools/logic_bench.py)
+test: netlists logic
 	$(PYTHON) -m pytest -q tests
-	vvp -n build/cal_check.vvp
-
-build/cal_check.vvp: rtl/ullscf_cal.sv tests/logic/cal_check.sv
-	@mkdir -p build
-	iverilog -g2012 -o $@ $^
 
 # The configurations run side by side; their logs are printed in turn when all have ended.
 # signoff hands its runs to a pool of -j threads in the order of the rows. With -j = cores, the

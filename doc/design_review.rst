@@ -7,7 +7,7 @@ plan's revision for run cost and the DAC before it was filed (P1 to P5), and the
 trim DAC's scheme before the cell changed (F1 to F4). Later rows are faults found by running:
 L1 and L2 while drawing int1, L4 while mending L3 (found by reading the first drawing against
 the specification's part "int1 drawn"), X1 and X2 in the crossing and mismatch runs, X3 to X7
-in the whole-core runs and the CI's schedule. Each row
+in the whole-core runs and the CI's schedule, G1 in the logic testbench. Each row
 gives the failing case, its severity, what the design does about it, and the bench, test or run
 that answers it. A row whose answer is not built yet says so and stands on signoff/pending.
 
@@ -304,3 +304,11 @@ that answers it. A row whose answer is not built yet says so and stands on signo
      - one B source a side sums the four tones; a 0.8 us probe at tt went from 20.9 to 3.2
        minutes, the same waveform to 3e-15 V (doc/notes/stopband-source-stack.md)
      - stopband in the clean-clone CI run of 2e00dae: 36 to 38 minutes a run; README, Run cost
+   * - G1
+     - The calibration logic left swap high after cal_done, so the idle comparator stayed
+       crossed and a later read of its decision was inverted
+     - low
+     - the last decision clears swap with short_in, in the edge that raises cal_done; timing
+       unchanged (doc/notes/cal-swap-after-done.md)
+     - logic bench (row logic_bench: swap high exactly from the sixth to the twelfth decision
+       in every case); planted fault cal_search_b_unswapped

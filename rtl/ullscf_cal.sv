@@ -1,5 +1,6 @@
 // Offset calibration sequencer: a trim search in each comparator polarity, then their mean.
 `timescale 1ns / 1ps
+`default_nettype none
 
 module ullscf_cal #(
     parameter int W0 = 150,  // settling cycles after the input short
@@ -100,6 +101,7 @@ module ullscf_cal #(
             end else begin
               trim     <= mean(code_a, positive ? trim & ~6'd1 : trim);
               short_in <= 1'b0;
+              swap     <= 1'b0;
               cal_done <= 1'b1;
               state    <= DONE;
             end
@@ -112,3 +114,5 @@ module ullscf_cal #(
   end
 
 endmodule
+
+`default_nettype wire

@@ -1,5 +1,6 @@
 // Wrapper of ullscf_cal for ngspice d_cosim with Icarus: one input and one output vector.
 `timescale 1ps / 1ps
+`default_nettype none
 
 module ullscf_cal_cosim (
     input  wire [2:0] din,  // {q, en, clk}
@@ -18,3 +19,5 @@ module ullscf_cal_cosim (
   );
 
 endmodule
+
+`default_nettype wire

@@ -57,6 +57,11 @@ configuration, and signoff/pending (wording, and one part row from the crossings
 | trim DAC step (dac.step_min_mv, dac.step_max_mv, project rows) | 1.25 to 1.40 mV | 1.290 to 1.294 | 1.282 to 1.290 | 1.295 to 1.300 | dac, extracted int1, CI |
 | INT1 summing-node cm, codes 0 and 63 (dac.cm_shift_mv, project row) | <= 5 mV | 1.20 | 1.17 | 1.18 | as above |
 | INT1 DC gain (int1.int1_dc_gain, signoff/int1.toml) | 1.0931 to 1.1377 | 1.1114 | 1.1123 | 1.1101 | int1, extracted, CI: SIGNOFF PASS |
+| calibration logic bench (logic.failures) | 0 failures | 0 | | | logic (Icarus, behavioural filter output and comparator, 22 cases), `signoff sim` at tt, not yet a CI figure |
+| outputs unknown after reset (logic.reset_unknown) | 0 | 0 | | | logic (Icarus), `signoff sim` at tt, not yet a CI figure |
+| ullscf_cal setup and hold slack, slow and fast, 5 % derate (flow.setup_slack_ns, flow.hold_slack_ns) | >= 0 ns | 7.514, 0.088 | | | flow (ORFS ihp-sg13g2, routed, extracted parasitics), `signoff sim` at tt, not yet a CI figure |
+| routing violations (flow.drc_violations) | 0 | 0 | | | flow, as above |
+| output noise, 0 to 1.25 MHz, an estimate (noise.out_uvrms) | reported | 488.7 | 374.6 | 657.6 | noise (.noise of each network plus kT/C, schematic), `signoff sim`, not yet CI figures; doc/notes/noise-estimate.md |
 | offset after calibration, cycles, model agreement | see signoff/pending | - | - | - | model, not built yet |
 
 Against the last landing's CI, THD at ss_cold went from -50.4 to -82.4 dBc and the gain at
@@ -106,8 +111,9 @@ and every part of the specification not built yet.
 ## Getting started
 
 The project needs, on the machine: `signoff` (the sign-off command, required), ngspice 45
-with the XSPICE code models, xschem, Magic, KLayout, Icarus Verilog, GNU make, Python 3.11 with pip, and the
-IHP SG13G2 kit under `$PDK_ROOT/ihp-sg13g2`. `.ci/run` installs the Python packages of
+with the XSPICE code models, xschem, Magic, KLayout, Icarus Verilog, OpenROAD and Yosys with
+OpenROAD-flow-scripts (`$FLOW_HOME`, default /opt/orfs/flow, for the logic's flow bench), GNU make,
+Python 3.11 with pip, and the IHP SG13G2 kit under `$PDK_ROOT/ihp-sg13g2`. `.ci/run` installs the Python packages of
 `requirements.txt` (NumPy, SciPy, pytest) and checks the rest.
 
 ```

@@ -146,6 +146,9 @@ deck, log and figures are left in `build/signoff/ullscf.sim.tone/`. `make check`
 | compsel | SPICE | spice/compsel.spice | comparator section: input swap, strobe NOR3(p1e, comp_enn, clk), strongarm; used by the core and the comp benches |
 | ullscf_core | SPICE | spice/ullscf_core.spice | phasegen, bias, five integrators, trimdac, comparator with its input swap, decoupling |
 | ullscf_cal | SystemVerilog | rtl/ullscf_cal.sv | calibration sequencer: short, two SAR searches, average |
+| ullscf_cal testbenches | SystemVerilog | tests/logic/cal_bench.sv, tests/logic/cal_reset.sv | self-checking bench (22 cases, behavioural filter output and comparator) and reset test, run by tools/logic_bench.py as bench logic |
+| ullscf_cal flow | ORFS script | flow/run.sh | ullscf_cal placed and routed on sg13g2_stdcell, timed at slow and fast with a 5 % derate (doc/notes/flow-ullscf-cal.md) |
+| noise estimate | SPICE and Python | benches/noise.sp, tools/noise.py | .noise of each integrator's network in its transfer phase plus kT/C, referred to the output (doc/notes/noise-estimate.md) |
 
 ### Ports of ullscf_core
 

@@ -82,7 +82,11 @@ meas ac ota_gain_db find adb at=1k
 meas ac gbw when adb=0
 meas ac phase_at_gbw find aph at=gbw
 let ota_gbw_mhz = gbw/1e6
-let ota_pm_deg = 180 + phase_at_gbw
+* the margin is 180 deg plus the phase at the crossover, taken into [-180, 180): the unwrapped
+* phase can pass through +180 instead of -180 (where it rises through a resonance before the
+* crossover, as under the planted Miller fault), which would otherwise read 360 deg too high
+let pm_raw = 180 + phase_at_gbw
+let ota_pm_deg = pm_raw - 360*floor((pm_raw + 180)/360)
 echo "ota_gbw_mhz = $&ota_gbw_mhz"
 echo "ota_pm_deg = $&ota_pm_deg"
 .endc

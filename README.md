@@ -70,8 +70,11 @@ switch's boosted nodes, which the sw_boot cell now carries (doc/notes/sw-boot-no
 review X3 and X5). The stb bench builds INT1 from its cells, not from the extraction.
 
 Power at ss_cold and ff_hot is printed by the same bench; its row holds at tt only. The OTA on
-its own (benches/ota.sp, run outside signoff with the same netlists, 2 pF a side, unity
-feedback for the margin):
+its own (benches/ota.sp, 2 pF a side, open loop; the margin is 180 deg plus the phase at the
+unity-gain frequency, as with unity feedback). Its phase margin at -40 and 85 C is project row
+ota_phase_margin (at least 55 deg, the plan's differential budget for the OTA), which
+`signoff sim signoff/ullscf.toml ota` gave with the figures below (six points in about 3 s on
+two cores, not yet a CI figure); the 27 C line is from `--corner tt --at temp=27`:
 
 | ota bench | DC gain (dB) | GBW (MHz) | phase margin (deg) | current with its bias share (mA) |
 |---|---|---|---|---|
@@ -253,7 +256,9 @@ figures (four attempts, doc/attempts/run_cost.md).
 
 The dac bench (INT1 with the trim DAC, 114 clocks) takes about 4 minutes a corner. The stb
 bench runs a 14-clock transient of its five networks and 24 AC sweeps, 5.5 to 6.5 CPU-minutes a
-corner, and the planted Miller fault runs it again at every corner. compos takes 17
+corner. The planted Miller fault (tests/faults/ota_miller_cut.patch) runs the ota bench at
+every corner and temperature instead, in seconds, and fails ota_phase_margin at all six
+points (0.9 to 11.0 deg). compos takes 17
 CPU-seconds a mismatch sample at ss_cold and 18 at ff_hot (8.4 and 9.0 minutes for 30 on one
 thread, the machine loaded), otaos a few seconds. signoff/int1.toml (drc, lvs, extraction, its
 bench at three corners, the layout fault) took 10.9 minutes on two cores.

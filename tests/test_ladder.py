@@ -101,11 +101,39 @@ def test_quantised_table_meets_masks(table):
 
 def test_generated_files_are_current(tmp_path):
     # the committed table must be what the generator writes now
-    before = (TABLE.read_text(), (ROOT / "spice" / "ladder_caps.spice").read_text())
-    subprocess.run([sys.executable, str(ROOT / "tools" / "ladder.py")], check=True,
+    # the json within 1e-9 (its ten digits can round either way on another host), the rest exactly
+    written = [ROOT / "spice" / "ladder_caps.spice", ROOT / "benches" / "tone_start.spice",
+               ROOT / "benches" / "stopband_start.spice"]
+    before = [TABLE.read_text()] + [path.read_text() for path in written]
+    subprocess.run([sys.executable, str(ROOT / "tools" / "ladder.py"), "--starts"], check=True,
                    capture_output=True)
-    after = (TABLE.read_text(), (ROOT / "spice" / "ladder_caps.spice").read_text())
-    assert before == after
+    after = [TABLE.read_text()] + [path.read_text() for path in written]
+    assert before[1:] == after[1:]
+    assert_close(json.loads(before[0]), json.loads(after[0]))
+
+
+def assert_close(a, b):
+    if isinstance(a, dict):
+        assert a.keys() == b.keys()
+        for key in a:
+            assert_close(a[key], b[key])
+    elif isinstance(a, list):
+        assert len(a) == len(b)
+        for x, y in zip(a, b):
+            assert_close(x, y)
+    elif isinstance(a, float):
+        assert a == pytest.approx(b, rel=1e-9, abs=1e-30)
+    else:
+        assert a == b
+
+
+def test_prototype_puts_the_higher_zero_on_l2(table):
+    # the mirror twin fits as well; the table must not flip to it from host to host
+    proto = table["prototype"]
+    zero2 = (proto["L2"] * proto["C2"]) ** -0.5
+    zero4 = (proto["L4"] * proto["C4"]) ** -0.5
+    assert zero2 > zero4
+    assert proto["C1"] > proto["C5"]
 
 
 @pytest.mark.parametrize("case", ["ladder_garbled.toml", "ladder_missing_key.toml",
@@ -113,6 +141,94 @@ def test_generated_files_are_current(tmp_path):
 def test_bad_spec_fails_clearly(case):
     run = subprocess.run([sys.executable, str(ROOT / "tools" / "ladder.py"), "--check",
                           str(CASES / case)], capture_output=True, text=True)
+    assert run.returncode == 2
+    assert run.stderr.startswith("ladder: ")
+    assert "Traceback" not in run.stderr
+
+
+# ---- settled starts of the whole-core decks ----
+
+sys.path.insert(0, str(ROOT / "tools"))
+import ladder  # noqa: E402
+
+
+def step_cycles(integrators, freqs, amps, clock_hz, first_sample, cycles):
+    """The quantised charge equations stepped phase by phase from rest with real tones;
+    the state before the p1 of each cycle."""
+    names = ["v1", "v2", "v3", "v4", "v5"]
+    index = {n: i for i, n in enumerate(names)}
+    x = np.zeros(5)
+    states = []
+    for n in range(cycles):
+        states.append(x.copy())
+        t = first_sample + n / clock_hz
+        vin = sum(a * np.sin(2 * np.pi * f * t) for f, a in zip(freqs, amps))
+        for phase in (1, 2):
+            held = x.copy()
+            m = np.zeros((5, 5))
+            q = np.zeros(5)
+            for name, row in integrators.items():
+                k = index[name]
+                m[k, k] += row["cf_q"]
+                for src, c, sign in row["bridges_q"]:
+                    m[k, index[src]] -= sign * c
+                if row["phase"] != phase:
+                    continue
+                for src, c, sign in row["branches_q"]:
+                    q[k] += sign * c * (vin if src == "vin" else held[index[src]])
+            x = held + np.linalg.solve(m, q)
+    return np.array(states)
+
+
+STOPBAND = ([200e3, 1.25e6, 2.125e6, 3e6], [0.05, 0.05, 0.2, 0.2])
+
+
+@pytest.mark.parametrize("freqs, amps", [([200e3], [0.4]), STOPBAND])
+def test_steady_state_is_where_stepping_ends(table, freqs, amps):
+    # stepped from rest for 3000 clocks, the ladder has forgotten its start; its state then
+    # is the steady state of a record whose first sample lies 3000 clocks later
+    clock, first, cycles = table["clock_hz"], 29.52e-9, 3000
+    states = step_cycles(table["integrators"], freqs, amps, clock, first, cycles + 1)
+    got = ladder.steady_state(table["integrators"], freqs, amps, clock, first + cycles / clock)
+    want = dict(zip(ladder.NODES, states[-1]))
+    for name in ladder.NODES:
+        assert got[name] == pytest.approx(want[name], abs=2e-6), name
+    # and from that start the stepped ladder stays on the steady state
+    started = ladder.steady_state(table["integrators"], freqs, amps, clock, first)
+    assert max(abs(v) for v in started.values()) > 0.01
+
+
+def test_steady_state_sees_a_half_clock_and_a_sign(table):
+    clock, first = table["clock_hz"], 29.52e-9
+    right = ladder.steady_state(table["integrators"], [200e3], [0.4], clock, first)
+    late = ladder.steady_state(table["integrators"], [200e3], [0.4], clock, first + 0.5 / clock)
+    flipped = ladder.steady_state(table["integrators"], [200e3], [-0.4], clock, first)
+    # half a clock at 200 kHz moves v5 by about 4 mV
+    assert abs(right["v5"] - late["v5"]) > 1e-3
+    assert right["v5"] == pytest.approx(-flipped["v5"])
+    # the output near t = 0 lags the input: 0.2 V x sin(-phase) with the ladder's own phase
+    h = ladder.response(table["integrators"], [200e3], clock, "q")[0, 4]
+    assert right["v5"] == pytest.approx(
+        np.imag(0.4 * np.exp(2j * np.pi * 200e3 * (first - 0.5 / clock)) * h), rel=1e-12)
+
+
+def test_start_deck_holds_tones_and_outputs(table):
+    entry = {"first_sample_ns": 29.52, "freq_hz": STOPBAND[0], "amplitude_v": STOPBAND[1],
+             "node": "xdut"}
+    text = ladder.start_deck(table["integrators"], table["clock_hz"], "stopband", entry)
+    assert text.count("sin(2*pi*") == 8
+    state = ladder.steady_state(table["integrators"], *STOPBAND, table["clock_hz"], 29.52e-9)
+    # outp less outn is v5, and each integrator sits at 0.55 V common mode
+    values = dict(item.split("=") for line in text.splitlines()
+                  if line.startswith((".ic", "+")) for item in line.split()[1:])
+    assert float(values["v(outp)"]) - float(values["v(outn)"]) == pytest.approx(state["v5"], abs=1e-6)
+    assert float(values["v(xdut.v3p)"]) + float(values["v(xdut.v3n)"]) == pytest.approx(1.1)
+
+
+@pytest.mark.parametrize("case", ["starts_garbled.toml", "starts_unequal.toml", "no_such_file.toml"])
+def test_bad_starts_fail_clearly(case):
+    run = subprocess.run([sys.executable, str(ROOT / "tools" / "ladder.py"), "--check",
+                          "--starts", str(CASES / case)], capture_output=True, text=True)
     assert run.returncode == 2
     assert run.stderr.startswith("ladder: ")
     assert "Traceback" not in run.stderr

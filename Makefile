@@ -22,7 +22,7 @@ build/ullscf_cal_cosim.vvp: rtl/ullscf_cal.sv rtl/ullscf_cal_cosim.sv
 	iverilog -g2012 -o $@ $^
 
 ladder:
-	$(PYTHON) tools/ladder.py
+	$(PYTHON) tools/ladder.py --starts
 
 # int1 drawn by Magic; the GDS gets the rppd marks that Magic leaves out
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc

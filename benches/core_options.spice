@@ -7,4 +7,6 @@
 * stops was not found, so a stop in a later run is a failed run, not a skip.
 * KLU saved 9 % a run; the step ceiling of each deck's .tran is 2 ns, where 0.5 ns cost 30 %
 * more time points.
-.options reltol=1e-3 klu
+* acct prints the accepted and rejected time points of decks without a .control section (top);
+* the others print them with rusage all.
+.options reltol=1e-3 klu acct

@@ -1,4 +1,4 @@
-* Bench surroundings of ullscf_core: supply, references, clock, ADC load, started from .ic
+* Bench surroundings of ullscf_core: supply, references, clock, ADC load, starting point
 
 vdd vdd 0 {vdd}
 vcmo_src vcmo_s 0 0.55
@@ -31,12 +31,14 @@ xdut vdd 0 inp inn outp outn clk vcmo vcmi ibias t0 t1 t2 t3 t4 t5 short_in swap
 .include adc_load.spice
 xadc vdd 0 clk outp outn vcmo adc_load
 
-* STARTING POINT: summing nodes at vcmi, outputs at vcmo
+* STARTING POINT: summing nodes at vcmi and CMFB controls at cmc_start, held while the operating
+* point is solved; each deck's start file adds its integrator outputs. Each deck first solves it
+* with cmc_start = 0.4 V, then again with cmc_start at the corner's vbcm, where the running CMFB
+* holds it: at ff_hot 0.4 V against vbcm = 0.359 V put each OTA's second-stage gate at 1.15 V,
+* and the released outputs fell to ground and lost the integrators' states.
+.param cmc_start=0.4
 .ic v(xdut.s1p)=0.3 v(xdut.s1n)=0.3 v(xdut.xint2.sp)=0.3 v(xdut.xint2.sn)=0.3
 + v(xdut.xint3.sp)=0.3 v(xdut.xint3.sn)=0.3 v(xdut.xint4.sp)=0.3 v(xdut.xint4.sn)=0.3
 + v(xdut.xint5.sp)=0.3 v(xdut.xint5.sn)=0.3
-+ v(xdut.v1p)=0.55 v(xdut.v1n)=0.55 v(xdut.v2p)=0.55 v(xdut.v2n)=0.55
-+ v(xdut.v3p)=0.55 v(xdut.v3n)=0.55 v(xdut.v4p)=0.55 v(xdut.v4n)=0.55
-+ v(outp)=0.55 v(outn)=0.55
-+ v(xdut.xint1.cmc)=0.4 v(xdut.xint2.cmc)=0.4 v(xdut.xint3.cmc)=0.4 v(xdut.xint4.cmc)=0.4
-+ v(xdut.xint5.cmc)=0.4
++ v(xdut.xint1.cmc)={cmc_start} v(xdut.xint2.cmc)={cmc_start} v(xdut.xint3.cmc)={cmc_start}
++ v(xdut.xint4.cmc)={cmc_start} v(xdut.xint5.cmc)={cmc_start}

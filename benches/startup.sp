@@ -44,6 +44,7 @@ xben comp_en lo vdd 0 sg13g2_buf_1
 
 .control
 run
+rusage all
 * worst common-mode error of the five integrators
 let e1 = abs((v(xdut.v1p) + v(xdut.v1n)) / 2 - 0.55)
 let e2 = abs((v(xdut.v2p) + v(xdut.v2n)) / 2 - 0.55)

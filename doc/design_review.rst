@@ -7,7 +7,9 @@ plan's revision for run cost and the DAC before it was filed (P1 to P5), and the
 trim DAC's scheme before the cell changed (F1 to F4). Later rows are faults found by running:
 L1 and L2 while drawing int1, L4 while mending L3 (found by reading the first drawing against
 the specification's part "int1 drawn"), X1 and X2 in the crossing and mismatch runs, X3 to X7
-in the whole-core runs and the CI's schedule, G1 in the logic testbench. Each row
+in the whole-core runs and the CI's schedule, G1 in the logic testbench. D8 to D13 come from the
+review of the drawn INT1, the logic, the flow and the noise estimate; D10 and D13 are answered
+here, D8, D9, D11 and D12 are not yet (signoff/pending). X8 to X10 were found while answering D13. Each row
 gives the failing case, its severity, what the design does about it, and the bench, test or run
 that answers it. A row whose answer is not built yet says so and stands on signoff/pending.
 
@@ -172,8 +174,8 @@ that answers it. A row whose answer is not built yet says so and stands on signo
      - medium
      - stb takes its common mode from its own integrator network's short transient, and prints
        its margins whatever the operating-point check reads
-     - the Miller-cut fault fails stability_diff at every corner (4.4 to 14.6 deg), no run
-       voided
+     - the Miller-cut fault failed stability_diff at every corner (4.4 to 14.6 deg), no run
+       voided; the fault now aims at the ota bench's row ota_phase_margin (D13)
    * - F1
      - With half units of cin1/200 the 31 to 32 carry step reads 1.233 mV at tt, under 1.25
      - high
@@ -312,3 +314,48 @@ that answers it. A row whose answer is not built yet says so and stands on signo
        unchanged (doc/notes/cal-swap-after-done.md)
      - logic bench (row logic_bench: swap high exactly from the sixth to the twelfth decision
        in every case); planted fault cal_search_b_unswapped
+   * - D10
+     - THD was read over one period of the tone (125 clocks), where the specification's row
+       says two coherent periods after settling
+     - medium
+     - the tone record starts at the ladder's steady state and fits two periods (250 clocks)
+       from 1 us; the record went from 12.04 to 11.04 us
+       (doc/notes/tone-stopband-settled-start.md)
+     - tone bench, thd over 250 clocks at every corner; project row tone_periods (each period
+       alone, at most 0.035 dB apart)
+   * - D13
+     - CI lands or not by its host: 59 minutes and 407 CPU-minutes on one 8-core host, 2 h 42 min
+       and 927 on another, against a 120-minute limit
+     - high (CI)
+     - tone and stopband start from the ladder's steady state (stopband record 15.1 to 8.1 us);
+       the Miller fault aims at the ota bench's open-loop phase margin (row ota_phase_margin)
+       instead of rerunning stb; the time points were studied (doc/notes/core-time-points.md)
+       and no lever kept the samples within a few uV
+     - README, Run cost; run_cost on signoff/pending while the CI is over its budget
+   * - X8
+     - The settled start was lost under uic: the bias and every cap_cmim's inner node started at
+       0 V, the outputs went to 1.05 V and then 0.1 V in the first nanosecond, and at the first
+       sample v5 read -6.5 mV against the ladder's -94.0 mV (tt)
+     - high (the settled start)
+     - no uic: the operating point is solved with the .ic nodes held; at ff_hot the CMFB
+       controls held at 0.4 V (vbcm 0.359 V) still dropped every output to ground, so each deck
+       solves it again with cmc held at the corner's vbcm
+       (doc/notes/tone-stopband-settled-start.md)
+     - 1 us runs at tt, ss_cold and ff_hot tracking the ladder within 0.4 mV from the first
+       clock; rows tone_periods and stopband_windows at every corner
+   * - X9
+     - tools/ladder.py wrote another capacitor table on another host: the prototype's mirror twin
+       (C1 and C5, L2 and L4 exchanged) fits to the same 1.85e-9 dB, and the choice fell to the
+       BLAS's last bits; the twin's table reads 83.5 and 74.3 dB of rejection and -6.29 dB of gain
+     - high (test_generated_files_are_current fails there; make ladder changes the filter)
+     - the higher zero goes to L2, the twin is tried only if that fails; the json is written to
+       ten digits (doc/notes/ladder-mirror-twin.md)
+     - tests/test_ladder.py (test_prototype_puts_the_higher_zero_on_l2, the generated files
+       compared within 1e-9)
+   * - X10
+     - Under the Miller fault the ota bench's phase passed through +180 deg before the crossover
+       at -40 C and read 365 deg of margin, which meets a 55 deg minimum
+     - medium (the fault would be missed at three of six points)
+     - the margin is taken into [-180, 180) in benches/ota.sp
+     - the Miller fault fails ota_phase_margin at all six points (0.9 to 11.0 deg)
+

@@ -182,3 +182,54 @@ def test_second_window_past_the_record_fails(tmp_path):
     run = run_cli("stopband", path, "--first", first, "--count", 200, "--second",
                   first + 100 / CLOCK, "--freq", *TONES, "--amplitude", 0.05)
     assert run.returncode == 2
+
+
+# ---- two periods of the tone and the change of gain between them ----
+
+def settling(count, start_db, tau):
+    """A 200 kHz tone whose amplitude error starts at start_db and decays with tau clocks."""
+    n = np.arange(count)
+    scale = 10 ** (start_db * np.exp(-n / tau) / 20)
+    return 0.013 + 0.05 * scale * np.sin(2 * np.pi * 200e3 / CLOCK * n + 0.4)
+
+
+@pytest.mark.parametrize("start_db", [0.5, -0.5])
+def test_period_shift_reads_a_settling_start(start_db):
+    # an error that starts at +-0.5 dB and decays with 40 clocks: about 0.5 x 40 / 125 = 0.16 dB
+    # over the first 125-clock period, 0.008 dB over the second
+    x = settling(250, start_db, 40)
+    shift = spectrum.period_shift(x, CLOCK, 200e3)
+    first, second = (20 * np.log10(spectrum.fit(part, CLOCK, [200e3])[0] / 0.05)
+                     for part in (x[:125], x[125:]))
+    assert np.sign(first) == np.sign(start_db)
+    assert shift == pytest.approx(abs(first - second), abs=1e-9)
+    assert 0.14 < shift < 0.19
+
+
+def test_period_shift_in_both_orders():
+    # the louder period first or second gives the same magnitude
+    x = settling(250, 0.0, 40)
+    loud = np.concatenate([x[:125] * 1.1, x[125:]])
+    late = np.concatenate([x[:125], x[125:] * 1.1])
+    assert spectrum.period_shift(loud, CLOCK, 200e3) == pytest.approx(20 * np.log10(1.1), abs=1e-3)
+    assert spectrum.period_shift(late, CLOCK, 200e3) == pytest.approx(20 * np.log10(1.1), abs=1e-3)
+    assert spectrum.period_shift(x, CLOCK, 200e3) < 1e-6
+
+
+def test_period_shift_needs_an_even_record():
+    with pytest.raises(spectrum.WaveError):
+        spectrum.period_shift(settling(251, 0.0, 40), CLOCK, 200e3)
+
+
+def test_cli_prints_period_shift(tmp_path):
+    path = tmp_path / "wave.txt"
+    first = held_wave(tones([0], [200e3], count=250) * np.r_[np.full(125, 0.5), np.ones(125)], path)
+    run = run_cli("tone", path, "--first", first, "--count", 250, "--freq", 200e3,
+                  "--amplitude", 0.05, "--halves")
+    assert run.returncode == 0, run.stderr
+    lines = dict(line.split(" = ") for line in run.stdout.strip().split("\n"))
+    assert float(lines["period_shift_db"]) == pytest.approx(6.02, abs=0.01)
+    # without --halves the figure is not printed
+    run = run_cli("tone", path, "--first", first, "--count", 250, "--freq", 200e3,
+                  "--amplitude", 0.05)
+    assert "period_shift_db" not in run.stdout

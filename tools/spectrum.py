@@ -100,6 +100,15 @@ def tone_figures(samples, clock_hz, f0, amplitude):
     return {"gain_db": gain, "thd_db": thd_db(samples, clock_hz, f0)}
 
 
+def period_shift(samples, clock_hz, f0):
+    """Gain of the record's second half less its first, magnitude, in dB."""
+    if len(samples) % 2:
+        raise WaveError("a record split in halves needs an even count")
+    half = len(samples) // 2
+    first, second = (fit(part, clock_hz, [f0])[0] for part in (samples[:half], samples[half:]))
+    return abs(db(second) - db(first))
+
+
 def stopband_figures(samples, clock_hz, freqs, amplitudes):
     """freqs: passband tone, cutoff tone, then the two stopband tones, in any order given,
     each with its own input amplitude."""
@@ -135,6 +144,9 @@ def main(argv=None):
                         help="stopband: time of the first sample of a second window of the same "
                              "count; its figures are printed, with the largest change from the "
                              "first window as window_shift_db")
+    parser.add_argument("--halves", action="store_true",
+                        help="tone: the record holds two coherent periods; the change of gain "
+                             "from the first to the second is printed as period_shift_db")
     args = parser.parse_args(argv)
     try:
         t, v = read_wave(args.wave)
@@ -143,6 +155,8 @@ def main(argv=None):
             if len(args.freq) != 1 or len(args.amplitude) != 1:
                 raise WaveError("tone takes one frequency and one amplitude")
             figures = tone_figures(samples, args.clock, args.freq[0], args.amplitude[0])
+            if args.halves:
+                figures["period_shift_db"] = period_shift(samples, args.clock, args.freq[0])
         else:
             if len(args.freq) != 4:
                 raise WaveError("stopband takes four frequencies")

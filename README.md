@@ -27,24 +27,26 @@ its C-only extraction in every whole-core bench, SPICE levels above), at the spe
 (1.2 V, 27 C), ss_cold (ss, 1.08 V, -40 C, wcs passives) and ff_hot (ff, 1.32 V, 85 C, bcs
 passives). Short benches also run each corner at -40 and 85 C; their column gives the worst.
 "CI" is `signoff run signoff/ullscf.toml` in a clean-clone run of .ci/run (empty HOME) on
-commit 2e00dae, started 07:01 on 2026-12-24 (59.2 minutes on 8 cores; every whole-core deck at
-reltol 1e-3). Later commits changed only documents, comments in a deck and the
-configuration, and signoff/pending (wording, and one part row from the crossings).
+commit e8a7f9f, started 21:43 on 2026-12-24 (63.8 minutes on 8 cores; every whole-core deck at
+reltol 1e-3; tone and stopband from the ladder's steady state). Later commits changed only
+documents and signoff/pending.
 
 | row (figure) | limit | tt | ss_cold | ff_hot | bench, netlist, run |
 |---|---|---|---|---|---|
-| passband gain (tone.gain_db) | -6.5 to -5.5 dB | -6.126 | -6.152 | -6.111 | tone, extracted int1, CI |
-| THD, 0.8 Vppd, 200 kHz (tone.thd_db) | <= -50 dBc | -86.2 | -84.6 | -86.3 | tone, CI |
+| passband gain (tone.gain_db) | -6.5 to -5.5 dB | -6.126 | -6.152 | -6.111 | tone, extracted int1, CI; quantised ladder -6.08 |
+| THD, 0.8 Vppd, 200 kHz, two periods (tone.thd_db) | <= -50 dBc | -79.4 | -82.3 | -88.9 | tone, CI |
+| gain of the tone's two periods apart (tone.period_shift_db, project row) | <= 0.035 dB | 0.0003 | 0.0001 | 0.0001 | tone, CI |
 | analog power (tone.power_mw) | <= 13 mW at tt | 7.86 | (3.81) | (12.68) | tone, CI |
-| droop at 1.25 MHz (stopband.droop_db) | <= 1 dB | 0.23 | 0.26 | 0.22 | stopband, extracted int1, CI |
-| rejection at 2.125 MHz (stopband.rej_2125k_db) | >= 40 dB | 58.3 | 58.1 | 58.5 | stopband, CI; quantised ladder 59.1 |
-| rejection at 3 MHz (stopband.rej_3m_db) | >= 40 dB | 70.0 | 69.8 | 70.2 | stopband, CI; quantised ladder 71.4 |
-| stopband windows (stopband.window_shift_db, project row) | <= 0.2 dB | 0.11 | 0.12 | 0.12 | stopband, CI |
-| output step after decision 2 (top.step2_mv) | 7.5 to 12.5 mV | 10.40 | 10.32 | 10.47 | top, CI |
+| droop at 1.25 MHz (stopband.droop_db) | <= 1 dB | 0.22 | 0.25 | 0.22 | stopband, extracted int1, CI |
+| rejection at 2.125 MHz (stopband.rej_2125k_db) | >= 40 dB | 58.3 | 58.2 | 58.5 | stopband, CI; quantised ladder 59.1 |
+| rejection at 3 MHz (stopband.rej_3m_db) | >= 40 dB | 70.1 | 69.9 | 70.2 | stopband, CI; quantised ladder 71.4 |
+| stopband windows from 4 and 5 us (stopband.window_shift_db, project row) | <= 0.2 dB | 0.042 | 0.027 | 0.024 | stopband, CI |
+| output step after decision 2 (top.step2_mv) | 7.5 to 12.5 mV | 10.40 | 10.33 | 10.46 | top, CI |
 | early comparator strobes (top.early_strobes, project row) | 0 | 0 | 0 | 0 | top, CI |
 | common-mode start-up (startup.cm_settle_us) | <= 5 us | 0.13 | 0.09 | 0.13 | startup, CI |
 | switch settling (switch.settle_pct) | <= 0.1 % | 0.034 | 0.039 | 0.029 | switch, schematic, CI |
 | switch oxide (switch.vgs_peak_v, project row) | <= 1.55 V | 1.40 | 1.30 | 1.51 | as above |
+| OTA open-loop phase margin, -40 and 85 C (ota.ota_pm_deg, project row) | >= 55 deg | 61.1 | 61.3 | 58.0 | ota, schematic, CI; the Miller fault's row |
 | differential phase margin (stb.pm_diff_deg) | >= 55 deg | 81.7 | 81.3 | 80.9 | stb, schematic, CI |
 | common-mode phase margin (stb.pm_cm_deg) | >= 45 deg | 60.8 | 61.7 | 58.1 | stb, CI |
 | stb summing nodes from 0.30 V (stb.op_sum_dev_mv, project row) | <= 20 mV | 11.2 | 9.5 | 16.3 | stb, CI |
@@ -57,24 +59,27 @@ configuration, and signoff/pending (wording, and one part row from the crossings
 | trim DAC step (dac.step_min_mv, dac.step_max_mv, project rows) | 1.25 to 1.40 mV | 1.290 to 1.294 | 1.282 to 1.290 | 1.295 to 1.300 | dac, extracted int1, CI |
 | INT1 summing-node cm, codes 0 and 63 (dac.cm_shift_mv, project row) | <= 5 mV | 1.20 | 1.17 | 1.18 | as above |
 | INT1 DC gain (int1.int1_dc_gain, signoff/int1.toml) | 1.0931 to 1.1377 | 1.1114 | 1.1123 | 1.1101 | int1, extracted, CI: SIGNOFF PASS |
-| calibration logic bench (logic.failures) | 0 failures | 0 | | | logic (Icarus, behavioural filter output and comparator, 22 cases), `signoff sim` at tt, not yet a CI figure |
-| outputs unknown after reset (logic.reset_unknown) | 0 | 0 | | | logic (Icarus), `signoff sim` at tt, not yet a CI figure |
-| ullscf_cal setup and hold slack, slow and fast, 5 % derate (flow.setup_slack_ns, flow.hold_slack_ns) | >= 0 ns | 7.514, 0.088 | | | flow (ORFS ihp-sg13g2, routed, extracted parasitics), `signoff sim` at tt, not yet a CI figure |
-| routing violations (flow.drc_violations) | 0 | 0 | | | flow, as above |
-| output noise, 0 to 1.25 MHz, an estimate (noise.out_uvrms) | reported | 488.7 | 374.6 | 657.6 | noise (.noise of each network plus kT/C, schematic), `signoff sim`, not yet CI figures; doc/notes/noise-estimate.md |
+| calibration logic bench (logic.failures) | 0 failures | 0 | | | logic (Icarus, behavioural filter output and comparator, 22 cases), CI |
+| outputs unknown after reset (logic.reset_unknown) | 0 | 0 | | | logic (Icarus), CI |
+| ullscf_cal setup and hold slack, slow and fast, 5 % derate (flow.setup_slack_ns, flow.hold_slack_ns) | >= 0 ns | 7.512, 0.090 | | | flow (ORFS ihp-sg13g2, routed, extracted parasitics), CI |
+| routing violations (flow.drc_violations) | 0 | 0 | | | flow, CI |
+| output noise, 0 to 1.25 MHz, an estimate (noise.out_uvrms) | reported | 488.7 | 374.6 | 657.6 | noise (.noise of each network plus kT/C, schematic), CI; doc/notes/noise-estimate.md |
 | offset after calibration, cycles, model agreement | see signoff/pending | - | - | - | model, not built yet |
 
-Against the last landing's CI, THD at ss_cold went from -50.4 to -82.4 dBc and the gain at
-ff_hot from -6.46 to -6.11 dB: int1's extraction had put 30 to 74 fF on each bootstrapped
-switch's boosted nodes, which the sw_boot cell now carries (doc/notes/sw-boot-node-wiring.md,
-review X3 and X5). The stb bench builds INT1 from its cells, not from the extraction.
+Against the CI of 2e00dae (cold start, THD over one period from 7 us), gain and rejection moved
+by at most 0.06 dB. THD, now over two periods from 1 us, reads 6.8 dB higher at tt, 2.3 dB
+higher at ss_cold and 2.6 dB lower at ff_hot, 29 dB or more inside its row. Harmonics at -80 dBc
+are 20 uV, near the 10 to 17 uV by which the sampled output moves with the simulator's
+tolerance (doc/notes/core-time-points.md), so THD below that level is not resolved. The other rows read as in that CI, since
+their benches and cells did not change. The stb bench builds INT1 from its cells, not from the
+extraction.
 
 Power at ss_cold and ff_hot is printed by the same bench; its row holds at tt only. The OTA on
 its own (benches/ota.sp, 2 pF a side, open loop; the margin is 180 deg plus the phase at the
 unity-gain frequency, as with unity feedback). Its phase margin at -40 and 85 C is project row
-ota_phase_margin (at least 55 deg, the plan's differential budget for the OTA), which
-`signoff sim signoff/ullscf.toml ota` gave with the figures below (six points in about 3 s on
-two cores, not yet a CI figure); the 27 C line is from `--corner tt --at temp=27`:
+ota_phase_margin (at least 55 deg, the plan's differential budget for the OTA). The -40 and 85 C
+lines are the CI's figures (the same as `signoff sim signoff/ullscf.toml ota` gave before it);
+the 27 C line is from `--corner tt --at temp=27`:
 
 | ota bench | DC gain (dB) | GBW (MHz) | phase margin (deg) | current with its bias share (mA) |
 |---|---|---|---|---|
@@ -124,9 +129,10 @@ make          # the filter at typical: netlists, logic, then the tone bench on t
 make check    # the tests, signoff run on every configuration, and signoff/pending
 ```
 
-`make` prints the tone bench's gain, THD and power after about 30 minutes on one thread (the
-12.04 us record at reltol 1e-3 took 30 minutes at tt in the clean-clone CI with every core busy;
-it was not timed alone); its
+`make` prints the tone bench's gain, THD and power after about 20 to 45 minutes on one thread
+(the 12.04 us record of the same deck took 18 minutes at tt by hand with four other runs on the
+machine; the 11.04 us record took 44.5 minutes at tt in the clean-clone CI of e8a7f9f, nine
+runs sharing eight cores with time stolen by the host); its
 deck, log and figures are left in `build/signoff/ullscf.sim.tone/`. `make check` is what CI runs (`.ci/run`).
 
 ## Blocks
@@ -203,8 +209,8 @@ bilinear one divided by cos(pi f / fs): 0.3 dB less rejection at 2.125 MHz.
 
 | bench | file | what it runs |
 |---|---|---|
-| tone | benches/tone.sp | whole core, trim 32, 0.8 Vppd at 200 kHz, 7 us to settle and one coherent period (125 clocks), 12 us in all |
-| stopband | benches/stopband.sp | whole core, 0.1 Vppd at 200 kHz and 1.25 MHz, 0.4 Vppd at 2.125 and 3 MHz; windows of 150 clocks from 8 and 9 us, figures from the later, their change as window_shift_db |
+| tone | benches/tone.sp | whole core, trim 32, 0.8 Vppd at 200 kHz from the ladder's steady state, 1 us to settle and two coherent periods (250 clocks), 11.04 us in all; each period alone for period_shift_db |
+| stopband | benches/stopband.sp | whole core, 0.1 Vppd at 200 kHz and 1.25 MHz, 0.4 Vppd at 2.125 and 3 MHz from the ladder's steady state; windows of 150 clocks from 4 and 5 us, figures from the later, their change as window_shift_db; 11.1 us in all |
 | top | benches/top.sp | whole core and ullscf_cal (d_cosim, Icarus) from en rising, a 200 kHz tone on the inputs, to decision 3 |
 | startup | benches/startup.sp | whole core, supply, references and bias ramped over 1 us, clock running |
 | int1 | benches/int1.sp | int1 alone with its real phases and its next stage's load, +-0.2 V differential DC input, 64 clocks |
@@ -222,8 +228,14 @@ each sample draws its charge at the start of p1. `make crossings` runs the short
 the corner crossings of sweep/crossings.toml; its record is doc/crossings.md.
 
 Gains come from the output sampled once a clock at the end of p1, fitted by least squares at
-the exact tone frequencies (`tools/spectrum.py`). Whole-core decks start from .ic values with
-`uic`, because the frozen core has no operating point.
+the exact tone frequencies (`tools/spectrum.py`). top and startup start from .ic values with
+`uic`, because the frozen core has no operating point of its own. tone and stopband start at the
+quantised ladder's steady state for their tones: `tools/ladder.py --starts` writes their sources
+and every integrator output at t = 0 (benches/tone_start.spice, benches/stopband_start.spice,
+generated from benches/starts.toml), and the operating point is solved with those outputs, the
+summing nodes and the CMFB controls held, the controls at the corner's vbcm
+(doc/notes/tone-stopband-settled-start.md). Only the circuit's own departure from the ladder
+then settles, and rows tone_periods and stopband_windows show that it has.
 
 ### Run cost
 
@@ -237,22 +249,41 @@ with SIN sources in series, which made each of its runs six times slower and kep
 submission's CI from ending in 120 minutes (doc/notes/stopband-source-stack.md); one B source a
 side now sums them.
 
-The clean-clone CI run of 2e00dae (8 cores, `signoff run -j 9`, empty HOME; in its first 15
-minutes three stb runs of our own, one thread each, shared the machine) took 59.2 minutes and 407 CPU-minutes (`/usr/bin/time -v sh .ci/run`: 24354 s user,
-71 s system). Its whole-core runs, each one thread with every core busy (minutes from deck to
-log):
+Every whole-core deck prints its accepted and rejected time points (`rusage all`, or `.options
+acct` in top). The clean-clone CI run of e8a7f9f (8 cores, `signoff run -j 9`, empty HOME) took
+63.8 minutes and 383 CPU-minutes (`/usr/bin/time -v bash .ci/run`: 22891 s user, 104 s system).
+The host was slow: with ten runs on its eight cores each ngspice run got about 52 % of a core
+(a hand run of the stopband deck, one thread, shared its first 40 minutes), and the kernel
+counts 13 % of all user time since boot as stolen. Its whole-core runs, one thread each (minutes
+from deck to log, with every core busy):
 
-| bench | record | tt | ss_cold | ff_hot |
-|---|---|---|---|---|
-| tone | 12.04 us, 301 clocks; 152 time points a clock at tt | 30 | 31 | 30 |
-| stopband | 15.1 us, 377 clocks | 36 | 38 | 36 |
-| top | 17.95 us, 449 clocks, with Icarus | 41 | 42 | 40 |
-| startup | 6 us | 10 | 10 | 10 |
+| bench | record | points a clock tt / ss_cold / ff_hot (accepted) | tt | ss_cold | ff_hot |
+|---|---|---|---|---|---|
+| tone | 11.04 us, 276 clocks (was 12.04 us, 301) | 152 / 160 / 148 | 44.5 | 46.2 | 45.3 |
+| stopband | 11.1 us, 277.5 clocks (was 15.1 us, 377) | 151 / 158 / 146 | 45.0 | 46.6 | 44.7 |
+| top | 17.95 us, 449 clocks, with Icarus | 149 / 156 / 143 | 54.1 | 55.4 | 53.6 |
+| startup | 6 us, 150 clocks | 140 / 143 / 138 | 9.9 | 10.1 | 10.0 |
 
-They make 354 of the 407 CPU-minutes. Each is over the 15 minutes a run that the specification
-aims at, the CI is over the 45 minutes on 8 cores aimed at, and the sum is twice the 200
-CPU-minutes that would let CI land on two cores: run_cost stays on signoff/pending with these
-figures (four attempts, doc/attempts/run_cost.md).
+Each run's CPU-minutes were not recorded; `ps` read 20.1 to 20.7 CPU-minutes on each tone and
+stopband run 39 minutes in (about 5 minutes before they ended) and 34.3 to 34.9 on each top run
+53 minutes in (about a minute before). Rejected points add about 30 % to the accepted ones. At tt the four whole-core runs took 171 500
+accepted points against about 190 000 with the former records (301 and 377 clocks at the 152 and
+151 points a clock of the CI of 2e00dae), 0.90 of them, all from the shorter tone and stopband
+records; the points a clock did not change. The Miller fault's six stb reruns (about
+18 minutes at the end of a CI) became six ota runs of seconds. Against the CI of 2e00dae (59.2
+minutes and 407 CPU-minutes on a faster host), the CPU-minutes fell by 6 % on a slower one.
+signoff starts its runs in the order of the rows, which the locked file sets: the tone and
+stopband runs and the first switch runs fill the pool first, and with one slot over the cores
+(`-j 9`) the three top runs start after the six short switch runs, about 5 minutes in; the short
+benches take the slots that tone and stopband leave. top, the longest run, ended last but for
+the short benches behind it.
+
+Each run is over the 15 minutes aimed at, the CI is over the 45 minutes on 8 cores, and its
+383 CPU-minutes are over the 300 that would let it survive a host twice as slow: run_cost stays on
+signoff/pending with these figures (six attempts, doc/attempts/run_cost.md). Where the points
+go was measured (doc/notes/core-time-points.md): phasegen alone takes 137 of the 152 points a
+clock, half of them from the clock source's breakpoints, and neither realistic wire loads nor
+any tolerance setting tried cut them to 0.7 with the samples within a few uV.
 
 The dac bench (INT1 with the trim DAC, 114 clocks) takes about 4 minutes a corner. The stb
 bench runs a 14-clock transient of its five networks and 24 AC sweeps, 5.5 to 6.5 CPU-minutes a
@@ -267,9 +298,14 @@ bench at three corners, the layout fault) took 10.9 minutes on two cores.
 
 `make test` runs `tests/test_ladder.py` (the capacitor table stepped phase by phase against
 scipy.signal.ellip at 51 frequencies within 0.05 dB, a one-phase table that must fail, the
-quantised table against the specification's masks, a stale or garbled input),
+quantised table against the specification's masks, a stale or garbled input, the prototype's
+higher zero on L2 on every host, the decks' settled starts against the charge equations stepped
+from rest for 3000 clocks within 2 uV for the tone and the four stopband tones, half a clock and
+a sign that must be caught, garbled or unequal start files that must fail),
 `tests/test_spectrum.py` (four tones at N = 375 within 0.05 dB, tones in both orders, a known
-THD, a factor of 2, the droop's sign, sampling in p1, bad waveforms that must fail) and
+THD, a factor of 2, the droop's sign, sampling in p1, bad waveforms that must fail, the change
+of gain between a record's two periods for a start 0.5 dB high or low, the louder period first
+or second, an odd count that must fail) and
 `tests/test_int1_units.py` (int1's unit counts in its netlist and its layout script against the
 ladder table, a changed count that must fail; from the layout script's column order, every
 ladder capacitor half on the middle column, cin1 and cd1 within 0.05 unit pitch in height, a

@@ -96,12 +96,12 @@ over its 1.6 mA, which the plan sets at tt. The comparator resolves a 2 mV input
 tt and 1.0 ns at ss_cold (comp bench).
 
 INT1 is drawn (layout/int1.tcl, doc/notes/int1-layout.md), and `signoff/ullscf.toml` now
-simulates its C-only extraction in every bench that holds it. `signoff run signoff/int1.toml` (SIGNOFF PASS in the CI run of 2e00dae; alone it took 10.9 min on two cores of a
+simulates its C-only extraction in every bench that holds it. `signoff run signoff/int1.toml` (SIGNOFF PASS in the CI run of e8a7f9f, where its bench runs took 24.9 minutes beside the other configuration; alone it took 10.9 min on two cores of a
 shared machine; CPU-minutes not taken for this run) gives:
 
 | row (figure) | limit | tt | ss_cold | ff_hot | bench, netlist |
 |---|---|---|---|---|---|
-| INT1 DC gain (int1.dc_gain, project row) | 1.0931 to 1.1377 | 1.1114 | 1.1123 | 1.1101 | int1, extracted int1, CI of 2e00dae (same figures as d39238e) |
+| INT1 DC gain (int1.dc_gain, project row) | 1.0931 to 1.1377 | 1.1114 | 1.1123 | 1.1101 | int1, extracted int1, CI of e8a7f9f (the same figures as in those of 2e00dae and d39238e) |
 | DRC, kit's KLayout deck | 0 errors | 0 | | | layout/int1.tcl |
 | LVS, Magic and netgen | match | match | | | layout/int1.tcl |
 

@@ -17,7 +17,7 @@ rsn srcn inn 200
 * poles moved the 3 MHz figure by 8 dB between 4 and 8 us. From the ladder's steady state only
 * the circuit's own departure rings: at 1.25 MHz its output lies 0.23 dB and 2.1 deg off the
 * ladder's (tt), 1.1 mV at the start, and that rings down with about 1.1 us, so windows from 1
-* and 2 us moved 1 dB at ss_cold and those from 4 and 5 us 0.03 dB at tt
+* and 2 us moved 1 dB at ss_cold (`signoff sim`) and those from 4 and 5 us 0.03 dB at tt (hand run)
 * (doc/notes/tone-stopband-settled-start.md). No uic, as in tone.sp.
 .include core_options.spice
 .save v(xdut.vbcm) v(outp) v(outn)

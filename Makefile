@@ -6,9 +6,17 @@ NETLISTS := $(CELLS:%=build/%.spice)
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all netlists logic ladder layout filter test check pending crossings clean
+.PHONY: all deps netlists logic ladder layout filter test check pending crossings clean
 
 all: filter
+
+# The Python packages that the tools import (requirements.txt), once a machine
+deps: build/deps.stamp
+
+build/deps.stamp: requirements.txt
+	@mkdir -p build
+	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt
+	touch $@
 
 netlists: $(NETLISTS)
 
@@ -51,11 +59,11 @@ doc/int1_layout.png: build/layout/int1.gds layout/int1_png.py
 	klayout -zz -r layout/int1_png.py -rd gds=$< -rd png=$@
 
 # The whole core with a 0.8 Vppd 200 kHz tone at typical
-filter: netlists logic layout
+filter: deps netlists logic layout
 	signoff sim signoff/ullscf.toml tone --corner tt
 
 # tests/test_logic_bench.py runs the logic's Icarus benches (tools/logic_bench.py)
-test: netlists logic
+test: deps netlists logic
 	$(PYTHON) -m pytest -q tests
 
 # The configurations run side by side; their logs are printed in turn when all have ended.
@@ -75,7 +83,7 @@ check: test layout
 	echo "== signoff/pending"; cat signoff/pending; exit $$status
 
 # Short benches at the corner crossings, outside CI; the record is doc/crossings.md
-crossings: netlists logic
+crossings: deps netlists logic
 	tools/crossings.sh doc/crossings.md
 
 clean:

@@ -9,7 +9,8 @@ L1 and L2 while drawing int1, L4 while mending L3 (found by reading the first dr
 the specification's part "int1 drawn"), X1 and X2 in the crossing and mismatch runs, X3 to X7
 in the whole-core runs and the CI's schedule, G1 in the logic testbench. D8 to D13 come from the
 review of the drawn INT1, the logic, the flow and the noise estimate; D10 and D13 are answered
-here, D8, D9, D11 and D12 are not yet (signoff/pending). X8 to X10 were found while answering D13. Each row
+here, D11 with the model, D8, D9 and D12 are not yet. X8 to X10 were found while answering D13. D14, M1 and
+M2 were found while building the model and its bench. Each row
 gives the failing case, its severity, what the design does about it, and the bench, test or run
 that answers it. A row whose answer is not built yet says so and stands on signoff/pending.
 
@@ -359,3 +360,57 @@ that answers it. A row whose answer is not built yet says so and stands on signo
      - the margin is taken into [-180, 180) in benches/ota.sp
      - the Miller fault fails ota_phase_margin at all six points (0.9 to 11.0 deg)
 
+   * - D8
+     - INT1's drawn right plates carry 96 to 124 fF of channel wiring, so the summing nodes sit
+       at 0.328 to 0.344 V on the extraction (dac bench), 6 mV from the OTA's 0.35 V input limit
+       at ff_cold, while stb, built from the cells, reads 0.300 V
+     - high
+     - not answered yet: INT1's right plates and summing nodes off the wiring channel, a row on
+       the summing-node common mode over the DAC's codes, stb on the extraction
+     - open; int1_extracted_core and dac_crossing_ss_cold_bcs on signoff/pending
+   * - D9
+     - The noise estimate takes each state's noise as Cf times the voltage across Cf, which counts
+       the OTA's noise (Cs + Cin + Cp) / Cs times too high (about 1.9 in amplitude on INT2, 4
+       and 5)
+     - medium (the figure is an estimate with no limit)
+     - not answered yet: the charge from the right plates' differential voltage, with an anchor
+       case of known answer
+     - open; the noise figure in the README says it is the earlier method's
+   * - D11
+     - The logic bench checks the final code to within one code, so a rounding slip in the mean
+       or a tie taken the other way in search B would pass
+     - medium
+     - the bench runs its own two plain successive approximations on the behavioural comparator
+       and checks search A's code and the final code exactly; five cases with exact ties in
+       either search or both and with odd sums of the two codes
+     - logic bench (row logic_bench); the mean rounded down in a scratch copy of the RTL failed
+       11 of 27 cases, where the earlier check failed 1 of 22
+   * - D12
+     - stb and noise hold two copies of the five networks (268 lines); the layout note does not
+       say which figures come from which layout; the stb stand-in's common-mode error
+     - low
+     - not answered yet
+     - open; stb_op_agreement on signoff/pending
+   * - D14
+     - With vcmo and vcmi crossed on the trim DAC every weight changes sign, search A runs to 63
+       and search B to 0, and their mean is 32: the output keeps its offset before trim, and the
+       sequencer does not flag that both searches ended at opposite rails
+     - medium (a wiring slip passes every corner without mismatch)
+     - none in the sequencer yet; the planted fault dac_refs_crossed aims at the 30-sample row,
+       where the untrimmed offset reaches 6 to 9 mV (doc/notes/model-bench.md)
+     - model bench; row offset_after_cal_mc fails under the fault
+   * - M1
+     - The model bench's first cut read the DAC's charge 0.9 fC (an LSB) apart between
+       tolerances, latched one OTA sweep at its first point (fit residual 1.5 mV, model THD
+       -54 dBc at ss_cold sample 10), and failed the operating point at vcmo in 3 of 30 samples
+     - high (the model's parameters)
+     - the charge counted on a bench capacitor, each sweep half started from zero output with a
+       20 mV follow check, rshunt and a kit-buffer p1e in the sign deck
+       (doc/notes/model-bench.md)
+     - tests/test_model_bench.py; the model bench at ss_cold, 30 samples, every run through
+   * - M2
+     - tools/ladder.py prints INT5's offset gain as 0.054, the charge balance gives 1.054: the
+       damping branch samples INT5's output with the offset in it
+     - low (the printed table only)
+     - not mended; the model's offset is tested against the charge balance
+     - tests/test_model_bench.py (test_int5_offset_reaches_the_output_by_the_charge_balance)

@@ -69,17 +69,28 @@ module cal_bench;
   endtask
 
   // EXPECTED CODES
-  // A search keeps the largest code whose output, as its decision sees it, is not positive.
-  // Search A decides on out + comparator, search B on out - comparator (the swap crosses the
-  // output only), so their targets straddle the code that zeroes the output.
-  function automatic real target(input real offset_mv, input real comparator_mv, input bit swapped);
-    real ideal;
-    ideal = 32.0 - (offset_mv + (swapped ? -comparator_mv : comparator_mv)) / LSB_MV;
-    return ideal < 0.0 ? 0.0 : ideal > 63.0 ? 63.0 : ideal;
+  // Each search is a plain successive approximation on the behavioural filter and comparator:
+  // from code 0, each bit from the top is tried and kept unless the output, as the decision
+  // sees it, is positive. A tie (the comparator's input exactly zero) reads as not positive at
+  // the comparator, so search A keeps the bit and search B, whose decision is inverted, drops it.
+  function automatic int plain_search(input real offset_mv, input real comparator_mv, input bit swapped);
+    int code, trial;
+    real out, seen;
+    bit q;
+    code = 0;
+    for (int b = 5; b >= 0; b--) begin
+      trial = code | (1 << b);
+      out = (real'(trial) - 32.0) * LSB_MV + offset_mv;
+      seen = swapped ? -out : out;
+      q = (seen + comparator_mv) > 0.0;
+      if (!(q ^ swapped)) code = trial;
+    end
+    return code;
   endfunction
 
-  function automatic int search_code(input real offset_mv, input real comparator_mv, input bit swapped);
-    return $floor(target(offset_mv, comparator_mv, swapped));
+  // round((A + B) / 2), a half rounded up
+  function automatic int expected_code(input real offset_mv, input real comparator_mv);
+    return (plain_search(offset_mv, comparator_mv, 0) + plain_search(offset_mv, comparator_mv, 1) + 1) / 2;
   endfunction
 
   // ONE CALIBRATION
@@ -98,7 +109,7 @@ module cal_bench;
     int edges = 0, first = -1, strobes = 0, done_edge = -1, decisions = 0;
     bit was_strobe = 0, warned_unknown = 0, checked_a = 0, warned_swap = 0, warned_short = 0;
     logic [5:0] held;
-    real mean_target;
+    int expected;
     out_offset_mv = offset_mv;
     comp_offset_mv = comparator_mv;
     @(negedge clk) en = 1'b1;
@@ -132,8 +143,8 @@ module cal_bench;
       // search A's code, kept while search B runs
       if (decisions == 6 && !checked_a) begin
         checked_a = 1;
-        if (dut.code_a != 6'(search_code(offset_mv, comparator_mv, 0)))
-          fail($sformatf("search A ended at code %0d, expected %0d", dut.code_a, search_code(offset_mv, comparator_mv, 0)));
+        if (dut.code_a != 6'(plain_search(offset_mv, comparator_mv, 0)))
+          fail($sformatf("search A ended at code %0d, expected %0d", dut.code_a, plain_search(offset_mv, comparator_mv, 0)));
       end
 
       if (cal_done) done_edge = edges;
@@ -161,13 +172,13 @@ module cal_bench;
     if (done_edge > DONE_LIMIT) fail($sformatf("cal_done rose at cycle %0d, after %0d", done_edge, DONE_LIMIT));
     if (strobes != 12) fail($sformatf("%0d strobes, not 12", strobes));
 
-    // the final code cancels the comparator: the mean of the two clipped targets, within one code
-    mean_target = (target(offset_mv, comparator_mv, 0) + target(offset_mv, comparator_mv, 1)) / 2.0;
-    if (real'(trim) > mean_target + 1.0 || real'(trim) < mean_target - 1.0)
-      fail($sformatf("final code %0d, expected %.2f within one code", trim, mean_target));
-    else $display("  code %0d for %.2f after %0d cycles", trim, mean_target, done_edge);
-    if ((mean_target == 0.0 && trim != 6'd0) || (mean_target == 63.0 && trim != 6'd63))
-      fail($sformatf("final code %0d, not saturated at %.0f", trim, mean_target));
+    // the final code is the mean of the two searches' codes, exactly
+    expected = expected_code(offset_mv, comparator_mv);
+    if (trim != 6'(expected))
+      fail($sformatf("final code %0d, expected %0d (searches %0d and %0d)", trim, expected,
+                     plain_search(offset_mv, comparator_mv, 0), plain_search(offset_mv, comparator_mv, 1)));
+    else $display("  code %0d (searches %0d and %0d) after %0d cycles", trim,
+                  plain_search(offset_mv, comparator_mv, 0), plain_search(offset_mv, comparator_mv, 1), done_edge);
 
     // held after done, comparator idle and unswapped
     held = trim;
@@ -229,6 +240,14 @@ module cal_bench;
     full_case("offset_neg_60mV_saturates_at_63", -60.0, 0.0);
     full_case("offset_pos_35mV_comp_9mV_one_search_saturates", 35.2, 9.0);
     full_case("offset_neg_34mV_comp_neg_9mV_one_search_saturates", -34.3, -9.0);
+
+    // exact ties at a decision (search A keeps the bit, search B drops it), and codes whose sum
+    // is odd, so that the mean's half is rounded up
+    full_case("tie_in_both_searches_odd_sum", 5.0, 0.0);
+    full_case("tie_in_search_a_only_odd_sum", -9.5, -5.5);
+    full_case("tie_in_search_b_only_odd_sum", -9.0, -4.0);
+    full_case("tie_in_search_b_only_even_sum", -9.5, -4.5);
+    full_case("odd_sum_no_tie", -10.0, -6.0);
 
     // comparator offsets of both signs, so each search's code is in turn the larger
     full_case("comp_pos_9mV", 0.3, 9.0);

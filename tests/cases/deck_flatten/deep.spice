@@ -1,0 +1,1 @@
+rdeep c d 2k

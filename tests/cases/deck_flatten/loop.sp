@@ -1,0 +1,3 @@
+loop: a deck that includes itself
+.include loop.sp
+.end

@@ -1,0 +1,3 @@
+missing: an include that is not there
+.include nowhere.spice
+.end

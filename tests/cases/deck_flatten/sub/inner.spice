@@ -1,0 +1,2 @@
+rinner a b 1k
+.include ../deep.spice

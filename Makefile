@@ -6,7 +6,7 @@ NETLISTS := $(CELLS:%=build/%.spice)
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all deps netlists logic ladder layout filter test check pending crossings clean
+.PHONY: all deps netlists logic ladder layout filter test check pending crossings plots clean
 
 all: filter
 
@@ -88,3 +88,7 @@ crossings: deps netlists logic
 
 clean:
 	rm -rf build spec
+
+# The datasheet's plots from a whole run's folders (after make check or CI)
+plots:
+	$(PYTHON) tools/plots.py build/signoff/ullscf/spec doc/plots

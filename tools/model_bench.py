@@ -40,13 +40,15 @@ FIT_ORDER = 5
 DAC_CODES = [32, 0, 1, 2, 4, 8, 16, 63, 62, 61, 59, 55, 47, 31]
 DAC_CLOCKS = 3  # a code's clocks: the first settles, the last two are measured
 DAC_COUNTER_F = 10e-12  # bench capacitor that counts the DAC's charge
-# The transient block decks run at ngspice's default reltol (signoff sets 1e-4), as the
-# whole-core decks do: at tt the DAC's charges a clock moved by at most 0.002 fC (0.2 % of an
-# LSB) against reltol 1e-5 and the comparator's thresholds by 1 uV against 1e-4, in half the time.
-# rshunt (1e12 ohm on every node, 0.3 pA at 0.3 V) lets the operating point of the phase
-# generator and the swap network converge: without it, it failed at vcmo in 2 of 30 samples at
-# ss_cold (doc/notes/model-bench.md).
-TRANSIENT_OPTIONS = ".options reltol=1e-3 rshunt=1e12"
+# The DAC deck runs at ngspice's default reltol (signoff sets 1e-4), as the whole-core decks
+# do: at tt its charges a clock moved by at most 0.002 fC (0.2 % of an LSB) against reltol 1e-5,
+# in 13 s instead of 35 s. The comparator decks keep 1e-4, where compos.sp runs in CI: at 1e-3
+# one sample stopped on "timestep too small" at the clock. rshunt (1e12 ohm on every node,
+# 0.3 pA at 0.3 V) lets the operating points of the phase generator and the swap network
+# converge: without it they failed at vcmo in 2 and 3 of 30 samples at ss_cold
+# (doc/notes/model-bench.md).
+DAC_OPTIONS = ".options reltol=1e-3 rshunt=1e12"
+COMPARATOR_OPTIONS = ".options rshunt=1e12"
 SIGN_MV = 20.0  # comparator polarity inputs: beyond its 10 mV threshold budget
 TONE_SETTLE = 950  # model cycles before a record: the poles have rung down
 TONE_COUNT = 250
@@ -359,7 +361,7 @@ def dac_deck(codes=DAC_CODES):
         for clock in range(DAC_CLOCKS - 2, DAC_CLOCKS + 1):
             at = first + (slot * DAC_CLOCKS + clock) * TCLK + 5e-9
             lines.append(f".meas tran qd{slot}_{clock} find v(qd) at={at:.5e}")
-    lines += [f".tran 0.2n {stop:.4e} 0 2n", TRANSIENT_OPTIONS]
+    lines += [f".tran 0.2n {stop:.4e} 0 2n", DAC_OPTIONS]
     return "\n".join(lines)
 
 
@@ -397,7 +399,7 @@ def comparator_decks():
     comp = comp.replace(phase, "Xp1e p1e clk vdd vss sg13g2_buf_1")
     compos = (ROOT / "benches" / "compos.sp").read_text()
     return [absolute_includes(re.sub(r"^\.end\s*\Z", "", body.split("\n", 1)[1], flags=re.M),
-                              ROOT / "benches") + "\n" + TRANSIENT_OPTIONS for body in (comp, compos)]
+                              ROOT / "benches") + "\n" + COMPARATOR_OPTIONS for body in (comp, compos)]
 
 
 def comparator_signs(q, vdd):

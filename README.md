@@ -22,6 +22,11 @@ switch on a 0.55 V node is an NMOS whose gate is driven above the supply.
 
 ## Results
 
+The datasheet, [doc/datasheet.md](doc/datasheet.md), gives the pins, the operating conditions,
+a Min/Typ/Max table of every row, the calibration sequence and the plots (response, output
+spectrum, calibration trace, int1 layout). Every leaf cell and the core have xschem symbols
+(cells/*.sym); the leaf schematics are drawn with wires and carry operating points at tt.
+
 Figures on the transistor netlists (leaf cells from xschem with estimated wire loads, int1 from
 its C-only extraction in every whole-core bench, SPICE levels above), at the specification's corners: tt
 (1.2 V, 27 C), ss_cold (ss, 1.08 V, -40 C, wcs passives) and ff_hot (ff, 1.32 V, 85 C, bcs
@@ -59,12 +64,17 @@ documents and signoff/pending.
 | trim DAC step (dac.step_min_mv, dac.step_max_mv, project rows) | 1.25 to 1.40 mV | 1.290 to 1.294 | 1.282 to 1.290 | 1.295 to 1.300 | dac, extracted int1, CI |
 | INT1 summing-node cm, codes 0 and 63 (dac.cm_shift_mv, project row) | <= 5 mV | 1.20 | 1.17 | 1.18 | as above |
 | INT1 DC gain (int1.int1_dc_gain, signoff/int1.toml) | 1.0931 to 1.1377 | 1.1114 | 1.1123 | 1.1101 | int1, extracted, CI: SIGNOFF PASS |
-| calibration logic bench (logic.failures) | 0 failures | 0 | | | logic (Icarus, behavioural filter output and comparator, 22 cases), CI |
+| calibration logic bench (logic.failures) | 0 failures | 0 | | | logic (Icarus, behavioural filter output and comparator, 27 cases, codes checked exactly), CI |
 | outputs unknown after reset (logic.reset_unknown) | 0 | 0 | | | logic (Icarus), CI |
 | ullscf_cal setup and hold slack, slow and fast, 5 % derate (flow.setup_slack_ns, flow.hold_slack_ns) | >= 0 ns | 7.512, 0.090 | | | flow (ORFS ihp-sg13g2, routed, extracted parasitics), CI |
 | routing violations (flow.drc_violations) | 0 | 0 | | | flow, CI |
 | output noise, 0 to 1.25 MHz, an estimate (noise.out_uvrms) | reported | 488.7 | 374.6 | 657.6 | noise (.noise of each network plus kT/C, schematic), CI; doc/notes/noise-estimate.md |
-| offset after calibration, cycles, model agreement | see signoff/pending | - | - | - | model, not built yet |
+| offset after calibration (model.offset_after_mv) | <= 4 mV | 0.0003 | 0.0002 | 0.0002 | model (block runs at the corner), CI |
+| offset after calibration, 30 samples (model.offset_after_mv) | <= 4 mV | | 1.318 | | model, CI, seeds 1 to 30; 0.047 to 1.318 |
+| offset before trim, 30 samples (model.offset_before_mv) | reported | | -6.59 to 8.87 | | model, CI |
+| cycles from en to cal_done (model.cal_cycles) | <= 1600 | 1317 | 1317 | 1317 | model with rtl/ullscf_cal.sv, CI |
+| model THD (model.thd_db, stretch) | <= -60 dBc | -115.5 | -118.7 | -105.0 | model, CI: the OTAs' DC curves only |
+| model less transistors, rejection at 2.125 MHz (stopband.rej_agree_db) | <= 1.5 dB | 0.66 | | | stopband (transistors, extracted int1) and model at the same corner, CI |
 
 Against the CI of 2e00dae (cold start, THD over one period from 7 us), gain and rejection moved
 by at most 0.06 dB. THD, now over two periods from 1 us, reads 6.8 dB higher at tt, 2.3 dB
@@ -122,14 +132,15 @@ The project needs, on the machine: `signoff` (the sign-off command, required), n
 with the XSPICE code models, xschem, Magic, KLayout, Icarus Verilog, OpenROAD and Yosys with
 OpenROAD-flow-scripts (`$FLOW_HOME`, default /opt/orfs/flow, for the logic's flow bench), GNU make,
 Python 3.11 with pip, and the IHP SG13G2 kit under `$PDK_ROOT/ihp-sg13g2`. `.ci/run` installs the Python packages of
-`requirements.txt` (NumPy, SciPy, pytest) and checks the rest.
+`requirements.txt` (NumPy, SciPy, pytest, Matplotlib for the datasheet's plots) and checks the
+rest; `make` and `make check` install them too (`make deps`).
 
 ```
 make          # the filter at typical: netlists, logic, then the tone bench on the whole core
 make check    # the tests, signoff run on every configuration, and signoff/pending
 ```
 
-`make` prints the tone bench's gain, THD and power after about 20 to 45 minutes on one thread
+`make` installs the Python packages, writes the netlists, the logic and int1's layout, then prints the tone bench's gain, THD and power after about 20 to 45 minutes on one thread
 (the 12.04 us record of the same deck took 18 minutes at tt by hand with four other runs on the
 machine; the 11.04 us record took 44.5 minutes at tt in the clean-clone CI of e8a7f9f, nine
 runs sharing eight cores with time stolen by the host); its
@@ -155,7 +166,9 @@ deck, log and figures are left in `build/signoff/ullscf.sim.tone/`. `make check`
 | compsel | SPICE | spice/compsel.spice | comparator section: input swap, strobe NOR3(p1e, comp_enn, clk), strongarm; used by the core and the comp benches |
 | ullscf_core | SPICE | spice/ullscf_core.spice | phasegen, bias, five integrators, trimdac, comparator with its input swap, decoupling |
 | ullscf_cal | SystemVerilog | rtl/ullscf_cal.sv | calibration sequencer: short, two SAR searches, average |
-| ullscf_cal testbenches | SystemVerilog | tests/logic/cal_bench.sv, tests/logic/cal_reset.sv | self-checking bench (22 cases, behavioural filter output and comparator) and reset test, run by tools/logic_bench.py as bench logic |
+| ullscf_cal testbenches | SystemVerilog | tests/logic/cal_bench.sv, tests/logic/cal_reset.sv | self-checking bench (27 cases, behavioural filter output and comparator, the expected code from the bench's own two successive approximations, checked exactly) and reset test, run by tools/logic_bench.py as bench logic |
+| model | SystemVerilog | model/ullscf_model.sv, model/ullscf_model_tb.sv | real-number model: each integrator's charge equation with its OTA's measured DC curve (finite gain, its fall with swing, offset), the measured capacitors, the DAC's six bit weights and the comparator's threshold and sign in each swap state; runs the calibration with rtl/ullscf_cal.sv (doc/notes/model-bench.md) |
+| model bench | Python and SPICE | tools/model_bench.py | the model's block runs at the row's corner and sample, then the model (bench model) |
 | ullscf_cal flow | ORFS script | flow/run.sh | ullscf_cal placed and routed on sg13g2_stdcell, timed at slow and fast with a 5 % derate (doc/notes/flow-ullscf-cal.md) |
 | noise estimate | SPICE and Python | benches/noise.sp, tools/noise.py | .noise of each integrator's network in its transfer phase plus kT/C, referred to the output (doc/notes/noise-estimate.md) |
 
@@ -210,7 +223,8 @@ bilinear one divided by cos(pi f / fs): 0.3 dB less rejection at 2.125 MHz.
 | bench | file | what it runs |
 |---|---|---|
 | tone | benches/tone.sp | whole core, trim 32, 0.8 Vppd at 200 kHz from the ladder's steady state, 1 us to settle and two coherent periods (250 clocks), 11.04 us in all; each period alone for period_shift_db |
-| stopband | benches/stopband.sp | whole core, 0.1 Vppd at 200 kHz and 1.25 MHz, 0.4 Vppd at 2.125 and 3 MHz from the ladder's steady state; windows of 150 clocks from 4 and 5 us, figures from the later, their change as window_shift_db; 11.1 us in all |
+| stopband | benches/stopband.sp, tools/stopband_bench.py | whole core, 0.1 Vppd at 200 kHz and 1.25 MHz, 0.4 Vppd at 2.125 and 3 MHz from the ladder's steady state; windows of 150 clocks from 4 and 5 us, figures from the later, their change as window_shift_db; 11.1 us in all. A command bench: the deck written out as signoff writes a deck, then the model bench's block runs and the model with the same tones, for rej_agree_db |
+| model | tools/model_bench.py | five OTAs with CMFB and bias (DC sweep), every ladder capacitor (AC), the core's trim DAC line with phasegen (charge a clock at 14 codes), comp.sp at +-20 mV and compos.sp through the core's swap network; then the model: calibration from en and a 0.8 Vppd 200 kHz record; about 35 s a sample |
 | top | benches/top.sp | whole core and ullscf_cal (d_cosim, Icarus) from en rising, a 200 kHz tone on the inputs, to decision 3 |
 | startup | benches/startup.sp | whole core, supply, references and bias ramped over 1 us, clock running |
 | int1 | benches/int1.sp | int1 alone with its real phases and its next stage's load, +-0.2 V differential DC input, 64 clocks |

@@ -201,6 +201,16 @@ let d63 = 1000*abs(cm63 - cm32)
 let shift = (d0 + d63 + abs(d0 - d63))/2
 echo "cm_shift_mv = $&shift"
 
+* SUMMING-NODE COMMON MODE AGAINST 0.30 V, LARGEST OVER THE CODES
+let cmabs = 0
+let i = 0
+repeat 9
+  let dist = 1000*abs(cmend[i] - 0.3)
+  let cmabs = (cmabs + dist + abs(cmabs - dist))/2
+  let i = i + 1
+end
+echo "cm_abs_mv = $&cmabs"
+
 * GATE VOLTAGES OF THE BOOSTED BOTTOM-PLATE SWITCHES
 let g1 = abs(v(p1b) - v(xdac.x))
 let g2 = abs(v(p2b) - v(xdac.y))

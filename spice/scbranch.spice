@@ -18,6 +18,6 @@ xcp rp lp cap_cmim w={w} l={l}         $ top plate on the summing side, bottom p
 xcn rn ln cap_cmim w={w} l={l}
 xwlp lp vss cparasitic c=8f            $ bottom plate to substrate and wiring, estimated
 xwln ln vss cparasitic c=8f
-xwrp rp vss cparasitic c=3f            $ top plate wiring, estimated
-xwrn rn vss cparasitic c=3f
+xwrp rp vss cparasitic c=10f           $ right plate wiring, the plan's allowance for a drawn integrator
+xwrn rn vss cparasitic c=10f
 .ends scbranch

@@ -1,202 +1,19 @@
 noise: .noise of every integrator's network in both held clock phases, an estimate
-* The five networks and their bench-only DC paths are those of the stb bench (built from the
-* real cells after spice/int1.spice .. int5.spice). The summing-node paths, the CMFB path and
-* the bootstrap nodes take their ideal values (vcmi, zero output differential, cmc at its steady
-* state, closed bootstraps at vdd + vcmo) in place of stb's transient values; stb reads the held
-* point within 5 mV of its transient. Inductors and controlled sources add no noise, and the
-* 10 Gohm bootstrap paths are made noiseless. tools/noise.py refers each network's output noise
-* to the filter output (doc/notes/noise-estimate.md). No KLU: it breaks .noise.
+* The five networks and their bench-only DC paths are those of the stb bench
+* (benches/networks.spice), built from the real cells after spice/int1.spice .. int5.spice.
+* INT1's is built from its cells (stbnet1): with the int1 subcircuit in its place (stbnet1d,
+* where signoff would put int1's extraction) the held operating point did not converge at
+* ss_cold, on the extraction or the schematic (doc/notes/noise-estimate.md). The summing-node
+* paths, the CMFB path and the bootstrap nodes take their ideal values (vcmi, zero output
+* differential, cmc at its steady state, closed bootstraps at vdd + vcmo) in place of stb's
+* transient values; stb reads the held point within 5 mV of its transient. Inductors and
+* controlled sources add no noise, and the 10 Gohm bootstrap paths are made noiseless. Each
+* island's noise is the charge through its branches in its transfer phase; tools/noise.py
+* refers it to the filter output (doc/notes/noise-estimate.md). No KLU: it breaks .noise.
 
 .include spice/ladder_caps.spice
 .include spice/scbranch.spice
-
-.param vbh={vdd+0.55}
-.param tclk=40n
-
-* SUPPLIES AND REFERENCES
-Vdd vdd 0 {vdd}
-Iref vdd ibias 20u
-Vcmo_src vcmo_s 0 0.55
-Rcmo vcmo_s vcmo 50
-Ccmo vcmo 0 100p
-Vcmi_src vcmi_s 0 0.3
-Rcmi vcmi_s vcmi 50
-Ccmi vcmi 0 100p
-Vlo lo 0 0
-Vhi hi 0 {vdd}
-
-* PHASES
-* Held as DC levels for the operating point and the loop gain (dc values, altered per phase);
-* running for the transient, which starts in p1. Boosted lines swing to vdd + vcmo, the
-* bootstrap's own target, so the boosted switches are no weaker here than in the filter.
-Vp1 p1 0 dc {vdd} pulse({vdd} 0 18.8n 0.2n 0.2n 21.6n {tclk})
-Vp1e p1e 0 dc {vdd} pulse({vdd} 0 18.3n 0.2n 0.2n 22.1n {tclk})
-Vp2 p2 0 dc 0 pulse(0 {vdd} 20.5n 0.2n 0.2n 18.1n {tclk})
-Vp2e p2e 0 dc 0 pulse(0 {vdd} 20.5n 0.2n 0.2n 17.6n {tclk})
-Vp1b p1b 0 dc {vbh} pulse({vbh} 0 18.8n 0.2n 0.2n 21.6n {tclk})
-Vp1eb p1eb 0 dc {vbh} pulse({vbh} 0 18.3n 0.2n 0.2n 22.1n {tclk})
-Vp2b p2b 0 dc 0 pulse(0 {vbh} 20.5n 0.2n 0.2n 18.1n {tclk})
-Vp2eb p2eb 0 dc 0 pulse(0 {vbh} 20.5n 0.2n 0.2n 17.6n {tclk})
-
-* BIAS: one cell for the five OTAs, as in the core
-Xbias vdd 0 ibias vbp vcasp vcasn vbn vbcm bias
-
-* AMPLIFIER, PROBES AND BENCH-ONLY DC PATHS, common to every network
-* scm, odset: summing-node common mode and output differential from the transient; cmcd: the
-* CMFB's offset from its ideal steady state (cmc = outcm - vcmo + vbcm) in the transient.
-.subckt stbamp vdd sp sn op on cmc vbp vcasp vcasn vbn vbcm vcmo p1b p2b scm odset cmcd
-Xota vdd 0 sp sn oap oan cmc vbp vcasp vcasn vbn ota
-Xcmfb vdd 0 op on cmc vcmo vbcm p1b p2b cmfb
-Vtp op oap dc 0 ac 0
-Vtn on oan dc 0 ac 0
-Itp 0 op dc 0 ac 0
-Itn 0 on dc 0 ac 0
-Efp fp 0 vol='v(scm) - 0.5*(v(op) - v(on) - v(odset))'
-Efn fn 0 vol='v(scm) + 0.5*(v(op) - v(on) - v(odset))'
-* 1 MH, not 1 GH: at the transient's first time points (steps of a few 1e-18 s) the 1 GH paths
-* kicked cmc by about 50 mV and INT4's output differential by 15 mV, which the lossless INT2 to
-* INT4 kept (likely rounding of L*i/h; doc/notes/stb-first-step-kick.md).
-* 1 MH still acts only below 1 kHz on these nodes (0.3 to 2 pF): 6e10 ohm at 10 kHz.
-Lfp fp sp 1Meg
-Lfn fn sn 1Meg
-Ecm cmd 0 vol='v(vbcm) + 0.5*(v(op) + v(on)) - v(vcmo) + v(cmcd)'
-Lcm cmd cmc 1Meg
-* voltage across the two feedback capacitors, differential: the integrator's state
-Ecf cfd 0 vol='v(op) - v(sn) - v(on) + v(sp)'
-.nodeset v(op)=0.55 v(on)=0.55 v(oap)=0.55 v(oan)=0.55 v(sp)=0.3 v(sn)=0.3 v(cmc)=0.42
-.nodeset v(xota.x1)=0.42 v(xota.x2)=0.42 v(xota.f1)=0.18 v(xota.f2)=0.18 v(xota.cmg)=0.65
-.ends stbamp
-
-* INT1, after spice/int1.spice, with the trim DAC at code 32 and short_in low
-.subckt stbnet1 vdd vbp vcasp vcasn vbn vbcm vcmo vcmi p1 p1e p2 p2e p1b p1eb p2b p2eb
-+ scm odset cmcd lo hi
-xamp vdd sp sn outp outn cmc vbp vcasp vcasn vbn vbcm vcmo p1b p2b scm odset cmcd stbamp
-xcfp sn outp cap_cmim w={cf1_w} l={cf1_l}
-xcfn sp outn cap_cmim w={cf1_w} l={cf1_l}
-xinv p1n p1 vdd 0 sg13g2_inv_1
-xnor pin p1n lo vdd 0 sg13g2_nor2_1
-xand psh p1 lo vdd 0 sg13g2_and2_1
-xlp vdd 0 pin vcmo lp sw_boot
-xln vdd 0 pin vcmo ln sw_boot
-xmp vdd 0 psh vcmo lp sw_boot
-xmn vdd 0 psh vcmo ln sw_boot
-xrp rp vcmo p1eb 0 sw_n
-xrn rn vcmo p1eb 0 sw_n
-xtp lp vcmi p2 0 sw_n
-xtn ln vcmi p2 0 sw_n
-xsp rp sn p2 0 sw_n
-xsn rn sp p2 0 sw_n
-xcip rp lp cap_cmim w={cin1_w} l={cin1_l}
-xcin rn ln cap_cmim w={cin1_w} l={cin1_l}
-xwlp lp 0 cparasitic c=12f
-xwln ln 0 cparasitic c=12f
-xbd1 vdd 0 outp outn sp sn vcmo vcmi p1 p1eb p2 scbranch w={cd1_w} l={cd1_l}
-xb21 vdd 0 vcmo vcmo sp sn vcmo vcmi p1 p1eb p2 scbranch w={c21_w} l={c21_l}
-xbb31p sp vcmo cap_cmim w={cb31_w} l={cb31_l}
-xbb31n sn vcmo cap_cmim w={cb31_w} l={cb31_l}
-xwop outp 0 cparasitic c=20f
-xwon outn 0 cparasitic c=20f
-xwsp sp 0 cparasitic c=5f
-xwsn sn 0 cparasitic c=5f
-xdac vdd 0 lo lo lo lo lo hi sn sp vcmo vcmi p1 p1e p2 p2e p1b p2b trimdac
-* loads: INT2's input branch, INT3's bridge
-xl12 vdd 0 outp outn vcmi vcmi vcmo vcmi p2 p2eb p1 scbranch w={c12_w} l={c12_l}
-xlb13p vcmi outp cap_cmim w={cb13_w} l={cb13_l}
-xlb13n vcmi outn cap_cmim w={cb13_w} l={cb13_l}
-.ends stbnet1
-
-* INT2, after spice/int2.spice
-.subckt stbnet2 vdd vbp vcasp vcasn vbn vbcm vcmo vcmi p1 p1e p2 p2e p1b p1eb p2b p2eb
-+ scm odset cmcd
-xamp vdd sp sn outp outn cmc vbp vcasp vcasn vbn vbcm vcmo p1b p2b scm odset cmcd stbamp
-xcfp sn outp cap_cmim w={cf2_w} l={cf2_l}
-xcfn sp outn cap_cmim w={cf2_w} l={cf2_l}
-xb12 vdd 0 vcmo vcmo sn sp vcmo vcmi p2 p2eb p1 scbranch w={c12_w} l={c12_l}
-xb32 vdd 0 vcmo vcmo sp sn vcmo vcmi p2 p2eb p1 scbranch w={c32_w} l={c32_l}
-xwop outp 0 cparasitic c=20f
-xwon outn 0 cparasitic c=20f
-xwsp sp 0 cparasitic c=5f
-xwsn sn 0 cparasitic c=5f
-* loads: INT1's and INT3's branches
-xl21 vdd 0 outp outn vcmi vcmi vcmo vcmi p1 p1eb p2 scbranch w={c21_w} l={c21_l}
-xl23 vdd 0 outp outn vcmi vcmi vcmo vcmi p1 p1eb p2 scbranch w={c23_w} l={c23_l}
-.ends stbnet2
-
-* INT3, after spice/int3.spice
-.subckt stbnet3 vdd vbp vcasp vcasn vbn vbcm vcmo vcmi p1 p1e p2 p2e p1b p1eb p2b p2eb
-+ scm odset cmcd
-xamp vdd sp sn outp outn cmc vbp vcasp vcasn vbn vbcm vcmo p1b p2b scm odset cmcd stbamp
-xcfp sn outp cap_cmim w={cf3_w} l={cf3_l}
-xcfn sp outn cap_cmim w={cf3_w} l={cf3_l}
-xb23 vdd 0 vcmo vcmo sn sp vcmo vcmi p1 p1eb p2 scbranch w={c23_w} l={c23_l}
-xb43 vdd 0 vcmo vcmo sp sn vcmo vcmi p1 p1eb p2 scbranch w={c43_w} l={c43_l}
-xbb13p sp vcmo cap_cmim w={cb13_w} l={cb13_l}
-xbb13n sn vcmo cap_cmim w={cb13_w} l={cb13_l}
-xbb53p sp vcmo cap_cmim w={cb53_w} l={cb53_l}
-xbb53n sn vcmo cap_cmim w={cb53_w} l={cb53_l}
-xwop outp 0 cparasitic c=20f
-xwon outn 0 cparasitic c=20f
-xwsp sp 0 cparasitic c=5f
-xwsn sn 0 cparasitic c=5f
-* loads: INT1's and INT5's bridges, INT2's and INT4's branches
-xlb31p vcmi outp cap_cmim w={cb31_w} l={cb31_l}
-xlb31n vcmi outn cap_cmim w={cb31_w} l={cb31_l}
-xlb35p vcmi outp cap_cmim w={cb35_w} l={cb35_l}
-xlb35n vcmi outn cap_cmim w={cb35_w} l={cb35_l}
-xl32 vdd 0 outp outn vcmi vcmi vcmo vcmi p2 p2eb p1 scbranch w={c32_w} l={c32_l}
-xl34 vdd 0 outp outn vcmi vcmi vcmo vcmi p2 p2eb p1 scbranch w={c34_w} l={c34_l}
-.ends stbnet3
-
-* INT4, after spice/int4.spice
-.subckt stbnet4 vdd vbp vcasp vcasn vbn vbcm vcmo vcmi p1 p1e p2 p2e p1b p1eb p2b p2eb
-+ scm odset cmcd
-xamp vdd sp sn outp outn cmc vbp vcasp vcasn vbn vbcm vcmo p1b p2b scm odset cmcd stbamp
-xcfp sn outp cap_cmim w={cf4_w} l={cf4_l}
-xcfn sp outn cap_cmim w={cf4_w} l={cf4_l}
-xb34 vdd 0 vcmo vcmo sn sp vcmo vcmi p2 p2eb p1 scbranch w={c34_w} l={c34_l}
-xb54 vdd 0 vcmo vcmo sp sn vcmo vcmi p2 p2eb p1 scbranch w={c54_w} l={c54_l}
-xwop outp 0 cparasitic c=20f
-xwon outn 0 cparasitic c=20f
-xwsp sp 0 cparasitic c=5f
-xwsn sn 0 cparasitic c=5f
-* loads: INT3's and INT5's branches
-xl43 vdd 0 outp outn vcmi vcmi vcmo vcmi p1 p1eb p2 scbranch w={c43_w} l={c43_l}
-xl45 vdd 0 outp outn vcmi vcmi vcmo vcmi p1 p1eb p2 scbranch w={c45_w} l={c45_l}
-.ends stbnet4
-
-* INT5, after spice/int5.spice, with the ADC and the comparator's input switches
-.subckt stbnet5 vdd vbp vcasp vcasn vbn vbcm vcmo vcmi p1 p1e p2 p2e p1b p1eb p2b p2eb
-+ scm odset cmcd lo
-xamp vdd sp sn outp outn cmc vbp vcasp vcasn vbn vbcm vcmo p1b p2b scm odset cmcd stbamp
-xcfp sn outp cap_cmim w={cf5_w} l={cf5_l}
-xcfn sp outn cap_cmim w={cf5_w} l={cf5_l}
-xb45 vdd 0 vcmo vcmo sn sp vcmo vcmi p1 p1eb p2 scbranch w={c45_w} l={c45_l}
-xbd5 vdd 0 outp outn sp sn vcmo vcmi p1 p1eb p2 scbranch w={cd5_w} l={cd5_l}
-xbb35p sp vcmo cap_cmim w={cb35_w} l={cb35_l}
-xbb35n sn vcmo cap_cmim w={cb35_w} l={cb35_l}
-xwop outp 0 cparasitic c=40f
-xwon outn 0 cparasitic c=40f
-xwsp sp 0 cparasitic c=5f
-xwsn sn 0 cparasitic c=5f
-* loads: INT3's bridge, INT4's branch
-xlb53p vcmi outp cap_cmim w={cb53_w} l={cb53_l}
-xlb53n vcmi outn cap_cmim w={cb53_w} l={cb53_l}
-xl54 vdd 0 outp outn vcmi vcmi vcmo vcmi p2 p2eb p1 scbranch w={c54_w} l={c54_l}
-* ADC: 0.5 pF a side, on the output in p1 and reset to vcmo in p2
-xadp vdd 0 p1 outp adp sw_boot
-xadn vdd 0 p1 outn adn sw_boot
-xarp adp vcmo p2b 0 sw_n
-xarn adn vcmo p2b 0 sw_n
-xcadp adp 0 cap_cmim w=18u l=18u
-xcadn adn 0 cap_cmim w=18u l=18u
-* comparator input switches, open outside a comp_en cycle
-xsw1 vdd 0 lo outp cp sw_swap
-xsw2 vdd 0 lo outn cn sw_swap
-xsw3 vdd 0 lo outn cp sw_swap
-xsw4 vdd 0 lo outp cn sw_swap
-xwcp cp 0 cparasitic c=5f
-xwcn cn 0 cparasitic c=5f
-.ends stbnet5
+.include benches/networks.spice
 
 * THE FIVE NETWORKS
 Vscm1 scm1 0 0.3
@@ -311,6 +128,57 @@ Vy39 y39 0 {vdd}
 Ry40 x5.xl54.xln.y y40 10G noisy=0
 Vy40 y40 0 {vdd}
 
+* CHARGE THROUGH THE BRANCHES OF EACH SUMMING ISLAND IN ITS TRANSFER PHASE, in pC (1 V = 1 pC)
+* Each branch's capacitance times its right plate's voltage against its left, the plates on sp
+* less those on sn (the first branch of INT2 .. INT5 and INT1's input branch are crossed, their
+* rp on sn), summed over every branch in the island by noiseless linear sources in series: with
+* the island's charge fixed while the switches are closed, this is what its summing node keeps
+* when they open (doc/notes/noise-estimate.md). The trim DAC at code 32 has bit 5's 32 half units
+* and the reference's 32 on each of INT1's summing nodes. In fC (gains up to 1800) these outputs
+* kept the operating point from converging at ss_cold; in pC their gains are 0.1 to 1.8.
+.param cdac32={32*(1.5e-15*1.14*1.14 + 0.04e-15*4*1.14)}
+Eq1_1 q1_1 0 x1.rn x1.ln {1e12*cin1}
+Eq1_2 q1_2 q1_1 x1.rp x1.lp {-1e12*cin1}
+Eq1_3 q1_3 q1_2 x1.xbd1.rp x1.xbd1.lp {1e12*cd1}
+Eq1_4 q1_4 q1_3 x1.xbd1.rn x1.xbd1.ln {-1e12*cd1}
+Eq1_5 q1_5 q1_4 x1.xb21.rp x1.xb21.lp {1e12*c21}
+Eq1_6 q1_6 q1_5 x1.xb21.rn x1.xb21.ln {-1e12*c21}
+Eq1_7 q1_7 q1_6 x1.xdac.tpy5 x1.xdac.y {1e12*cdac32}
+Eq1_8 q1_8 q1_7 x1.xdac.tprx x1.xdac.x {1e12*cdac32}
+Eq1_9 q1_9 q1_8 x1.xdac.tpx5 x1.xdac.x {-1e12*cdac32}
+Eq1_10 q_x1 q1_9 x1.xdac.tpry x1.xdac.y {-1e12*cdac32}
+Eq2_1 q2_1 0 x2.xb12.rn x2.xb12.ln {1e12*c12}
+Eq2_2 q2_2 q2_1 x2.xb12.rp x2.xb12.lp {-1e12*c12}
+Eq2_3 q2_3 q2_2 x2.xb32.rp x2.xb32.lp {1e12*c32}
+Eq2_4 q_x2 q2_3 x2.xb32.rn x2.xb32.ln {-1e12*c32}
+Eq3_1 q3_1 0 x3.xb23.rn x3.xb23.ln {1e12*c23}
+Eq3_2 q3_2 q3_1 x3.xb23.rp x3.xb23.lp {-1e12*c23}
+Eq3_3 q3_3 q3_2 x3.xb43.rp x3.xb43.lp {1e12*c43}
+Eq3_4 q_x3 q3_3 x3.xb43.rn x3.xb43.ln {-1e12*c43}
+Eq4_1 q4_1 0 x4.xb34.rn x4.xb34.ln {1e12*c34}
+Eq4_2 q4_2 q4_1 x4.xb34.rp x4.xb34.lp {-1e12*c34}
+Eq4_3 q4_3 q4_2 x4.xb54.rp x4.xb54.lp {1e12*c54}
+Eq4_4 q_x4 q4_3 x4.xb54.rn x4.xb54.ln {-1e12*c54}
+Eq5_1 q5_1 0 x5.xb45.rn x5.xb45.ln {1e12*c45}
+Eq5_2 q5_2 q5_1 x5.xb45.rp x5.xb45.lp {-1e12*c45}
+Eq5_3 q5_3 q5_2 x5.xbd5.rp x5.xbd5.lp {1e12*cd5}
+Eq5_4 q_x5 q5_3 x5.xbd5.rn x5.xbd5.ln {-1e12*cd5}
+
+* THE FORMER MEASURE, for comparison only: Cf times the voltage across the two feedback
+* capacitors, in pC. It also counts the charge that the summing node's own capacitance, the
+* bridges and the OTA's input take, (Cs + Cb + Cin + Cp) / Cs times the branches' charge for the
+* OTA's noise.
+Ecf1_1 qcf1_1 0 x1.outp x1.sn {1e12*cf1}
+Ecf1_2 qcf_x1 qcf1_1 x1.sp x1.outn {1e12*cf1}
+Ecf2_1 qcf2_1 0 x2.outp x2.sn {1e12*cf2}
+Ecf2_2 qcf_x2 qcf2_1 x2.sp x2.outn {1e12*cf2}
+Ecf3_1 qcf3_1 0 x3.outp x3.sn {1e12*cf3}
+Ecf3_2 qcf_x3 qcf3_1 x3.sp x3.outn {1e12*cf3}
+Ecf4_1 qcf4_1 0 x4.outp x4.sn {1e12*cf4}
+Ecf4_2 qcf_x4 qcf4_1 x4.sp x4.outn {1e12*cf4}
+Ecf5_1 qcf5_1 0 x5.outp x5.sn {1e12*cf5}
+Ecf5_2 qcf_x5 qcf5_1 x5.sp x5.outn {1e12*cf5}
+
 * .noise needs an input source; this one drives nothing
 Vnin nin 0 dc 0 ac 1
 Rnin nin 0 1k noisy=0
@@ -378,17 +246,22 @@ foreach ph 1 2
     echo "info: op_dev_{$n}_p{$ph} outputs $&dev V, summing nodes $&devs V from 0.55 and 0.30 V"
   end
 
-  * NOISE ACROSS THE FEEDBACK CAPACITORS, differential, 1 kHz to 10 GHz, of each network in
-  * its transfer phase (INT2 and INT4 in p1, INT1, INT3 and INT5 in p2)
+  * CHARGE THROUGH THE BRANCHES (and the former measure across Cf), differential, 1 kHz to
+  * 10 GHz, of each network in its transfer phase (INT2 and INT4 in p1, INT1, INT3 and INT5 in p2)
   if $ph = 1
     set tnets = ( x2 x4 )
   else
     set tnets = ( x1 x3 x5 )
   end
   foreach n $tnets
-    noise v({$n}.xamp.cfd) vnin dec 20 1k 10G
+    noise v(q_{$n}) vnin dec 20 1k 10G
     setplot previous
     wrdata noise_{$n}_p{$ph}.txt onoise_spectrum
+    setplot const
+    noise v(qcf_{$n}) vnin dec 20 1k 10G
+    setplot previous
+    wrdata noise_cf_{$n}_p{$ph}.txt onoise_spectrum
+    setplot const
   end
 
   * NOISE ON THE ADC'S CAPACITORS, where the output is read at the end of p1

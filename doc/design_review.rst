@@ -9,7 +9,8 @@ L1 and L2 while drawing int1, L4 while mending L3 (found by reading the first dr
 the specification's part "int1 drawn"), X1 and X2 in the crossing and mismatch runs, X3 to X7
 in the whole-core runs and the CI's schedule, G1 in the logic testbench. D8 to D13 come from the
 review of the drawn INT1, the logic, the flow and the noise estimate; D10 and D13 are answered
-here, D11 with the model, D8, D9 and D12 are not yet. X8 to X10 were found while answering D13. D14, M1 and
+here, D11 with the model, D9 with the noise bench's branch charge, D12 in part (one
+networks file); D8 and the rest of D12 are not yet. X8 to X10 were found while answering D13. D14, M1 and
 M2 were found while building the model and its bench. Each row
 gives the failing case, its severity, what the design does about it, and the bench, test or run
 that answers it. A row whose answer is not built yet says so and stands on signoff/pending.
@@ -373,9 +374,15 @@ that answers it. A row whose answer is not built yet says so and stands on signo
        the OTA's noise (Cs + Cin + Cp) / Cs times too high (about 1.9 in amplitude on INT2, 4
        and 5)
      - medium (the figure is an estimate with no limit)
-     - not answered yet: the charge from the right plates' differential voltage, with an anchor
-       case of known answer
-     - open; the noise figure in the README says it is the earlier method's
+     - each island's noise is the charge through its branches in the transfer phase (each
+       branch's Cs times its right plate's voltage against its left, summed); the spectra go
+       through the ladder at the frequency where they land once sampled, not folded as white;
+       the trim DAC's kT/C bound takes its 95 half units a side, not 102
+       (doc/notes/noise-estimate.md)
+     - tests/test_noise.py: tests/cases/noise_branch.sp, one branch into an ideal integrator,
+       reads 2kT Cs within 0.1 % and the former measure 1.89 times the branch charge for an
+       amplifier input noise ((Cs + Cp) / Cs = 1.9); noise bench at tt, ss_cold and ff_hot by
+       hand: 341.4, 279.0 and 402.5 uVrms (488.7, 374.6 and 657.6 before)
    * - D11
      - The logic bench checks the final code to within one code, so a rounding slip in the mean
        or a tie taken the other way in search B would pass
@@ -389,8 +396,13 @@ that answers it. A row whose answer is not built yet says so and stands on signo
      - stb and noise hold two copies of the five networks (268 lines); the layout note does not
        say which figures come from which layout; the stb stand-in's common-mode error
      - low
-     - not answered yet
-     - open; stb_op_agreement on signoff/pending
+     - the five networks are in benches/networks.spice, which both decks include; it also
+       builds INT1's as the int1 subcircuit (stbnet1d), but neither deck places it yet: stb's
+       loop probes sit inside int1, and the noise deck lost its operating point at ss_cold with
+       it (doc/notes/stb-real-loop.md, doc/notes/noise-estimate.md). The layout note and the
+       stand-in's common-mode error are not answered
+     - the copies: stb at tt before and after prints the same 387 figures at each temperature;
+       the rest open (stb_op_agreement and int1_extracted_core on signoff/pending)
    * - D14
      - With vcmo and vcmi crossed on the trim DAC every weight changes sign, search A runs to 63
        and search B to 0, and their mean is 32: the output keeps its offset before trim, and the

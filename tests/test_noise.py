@@ -1,5 +1,8 @@
 import json
 import math
+import re
+import shutil
+import subprocess
 import sys
 from pathlib import Path
 
@@ -175,14 +178,100 @@ def test_ktc_follows_temperature():
 
 
 def test_ota_source_sums_in_both_orders(tmp_path):
+    # white charge densities in pC/sqrt(Hz), 1 kHz to 10 GHz: sampled, they are white over fs/2
     gains = {n: noise.band_power_gain(TABLE, n, CLOCK, 1.25e6) for n in noise.NODES}
     bandwidth = 1e10 - 1e3
-    for a, b in ((10e-9, 3e-9), (3e-9, 10e-9)):
+    for a, b in ((1e-8, 3e-9), (3e-9, 1e-8)):
         spectra = spectra_for(tmp_path, {"v1": a, "v2": b, "v3": 1e-12, "v4": 1e-12, "v5": 1e-12})
         parts = dict(noise.output_noise(TABLE, spectra, 27.0, CLOCK, 1.25e6, 0.0))
+        white = dict(noise.output_noise(TABLE, spectra, 27.0, CLOCK, 1.25e6, 0.0, white=True))
         for node, d in (("v1", a), ("v2", b)):
-            expected = TABLE[node]["cf_q"] ** 2 * d * d * bandwidth * gains[node]
-            assert parts[f"ota_int{node[1]}_p{TABLE[node]['phase']}"] == pytest.approx(expected, rel=0.01)
+            expected = (d * noise.CHARGE_UNIT) ** 2 * bandwidth * gains[node]
+            name = f"ota_int{node[1]}_p{TABLE[node]['phase']}"
+            assert parts[name] == pytest.approx(expected, rel=0.01)
+            assert white[name] == pytest.approx(expected, rel=0.01)
+
+
+def band_spectrum(centre, width, density=1e-9):
+    """A density that is `density` within centre +- width/2 and 1e-12 of it elsewhere."""
+    freq = np.union1d(np.logspace(3, 10, 701), np.linspace(centre - width, centre + width, 401))
+    d = np.where(abs(freq - centre) < width / 2, density, density * 1e-12)
+    return freq, d
+
+
+def test_slow_noise_goes_through_the_ladder_at_its_own_frequency():
+    # a band at 100 kHz: the sampled sequence holds it at 100 kHz; the same band at fs - 100 kHz
+    # aliases there; at 3 MHz it stays above the 1.25 MHz band
+    width = 20e3
+    var = 1e-18 * width
+    h2 = abs(noise.transfer(TABLE, "v3", [100e3], CLOCK)[0]) ** 2
+    gain = noise.band_power_gain(TABLE, "v3", CLOCK, 1.25e6)
+    quiet = spectra_for_quiet()
+    for centre, expected in ((100e3, var * h2), (CLOCK - 100e3, var * h2), (3e6, 0.0)):
+        spectra = dict(quiet)
+        spectra[("v3", 2)] = band_spectrum(centre, width)
+        got = dict(noise.output_noise(TABLE, spectra, 27.0, CLOCK, 1.25e6, 0.0, points=2501))
+        scale = noise.CHARGE_UNIT ** 2
+        assert got["ota_int3_p2"] / scale == pytest.approx(expected, rel=0.03, abs=1e-3 * var * h2)
+        white = dict(noise.output_noise(TABLE, spectra, 27.0, CLOCK, 1.25e6, 0.0, white=True))
+        assert white["ota_int3_p2"] / scale == pytest.approx(var * gain, rel=0.01)
+
+
+def test_sampled_white_spectrum_is_white_over_half_the_clock():
+    freq = np.logspace(3, 10, 141)
+    at = np.linspace(0, CLOCK / 2, 11)
+    psd = noise.sampled_psd(freq, np.full_like(freq, 1e-9), at, CLOCK)
+    assert psd == pytest.approx(np.full_like(at, 1e-18 * (1e10 - 1e3) * 2 / CLOCK), rel=0.01)
+
+
+def test_trim_dac_units_are_the_cells():
+    # 190 cap_cmim of 1.14 um in the trimdac cell's netlist, 95 half units a side
+    text = (ROOT / "build" / "trimdac.spice").read_text()
+    units = re.findall(r"^XC[xyr]\S* \S+ \S+ cap_cmim w=(\S+) l=(\S+) m=1$", text, re.M)
+    assert len(units) == 190 == 2 * noise.DAC_UNITS
+    assert set(units) == {("1.14e-6", "1.14e-6")}
+    assert noise.DAC_UNITS * noise.unit_cap(noise.DAC_UNIT_UM) == pytest.approx(203e-15, rel=0.01)
+
+
+def run_ngspice(tmp_path, case):
+    assert shutil.which("ngspice"), "ngspice is needed"
+    (tmp_path / case).write_text((ROOT / "tests" / "cases" / case).read_text())
+    run = subprocess.run(["ngspice", "-b", case], cwd=tmp_path, capture_output=True, text=True,
+                         timeout=120)
+    assert run.returncode == 0, run.stdout[-2000:] + run.stderr[-2000:]
+    return run
+
+
+def test_branch_charge_against_a_known_answer(tmp_path):
+    # tests/cases/noise_branch.sp: one branch (Cs 100 fF, switches of 500 ohm) into an integrator
+    # (Cf 200 fF, 90 fF on the summing node) with a noiseless amplifier of gain 1e5
+    run_ngspice(tmp_path, "noise_branch.sp")
+    var = {out: noise.variance(*noise.read_spectrum(tmp_path / f"noise_branch_{out}.txt"))
+           * noise.CHARGE_UNIT ** 2 for out in ("qa", "fa", "qb", "fb")}
+    cs, cp, cn = 100e-15, 90e-15, 10e-12
+    # a: the switches alone, 2kT Cs through the branch; Cf x (vo - vs) agrees, as the
+    # amplifier holds the summing node
+    assert var["qa"] == pytest.approx(2 * KT27 * cs, rel=0.1)
+    assert math.sqrt(var["fa"] / var["qa"]) == pytest.approx(1.0, rel=0.02)
+    # b: the amplifier's input noise alone (kT/cn a side): Cs times it through the branch,
+    # (Cs + Cp) times it as Cf x (vo - vs), 1.9 times too high
+    assert var["qb"] == pytest.approx(2 * KT27 * cs ** 2 / cn, rel=0.1)
+    assert math.sqrt(var["fb"] / var["qb"]) == pytest.approx((cs + cp) / cs, rel=0.03)
+
+
+def test_main_prints_the_figures(tmp_path, capsys):
+    op_log(tmp_path)
+    for node in noise.NODES:
+        phase = TABLE[node]["phase"]
+        white(tmp_path, f"noise_x{node[1]}_p{phase}.txt", 1e-8)
+        white(tmp_path, f"noise_cf_x{node[1]}_p{phase}.txt", 2e-8)
+    white(tmp_path, "noise_adc_p1.txt", 1e-9)
+    assert noise.main([str(tmp_path), "--temp", "27"]) == 0
+    out = capsys.readouterr().out
+    assert re.search(r"^out_uvrms = \d+\.\d+$", out, re.M)
+    assert "(2.00 times)" in out
+    (tmp_path / "noise_cf_x3_p2.txt").unlink()
+    assert noise.main([str(tmp_path), "--temp", "27"]) == 1
 
 
 def test_read_noise_goes_straight_to_the_output(tmp_path):

@@ -15,10 +15,13 @@ ROOT = Path(__file__).resolve().parent.parent
 NODES = ["v1", "v2", "v3", "v4", "v5"]
 BOLTZMANN = 1.380649e-23
 
-# trim DAC: 102 cap_cmim units of 1.14 um a side (cells/trimdac.sch), every one switched each
-# clock at most, so its kT/C is a bound
-DAC_UNITS = 102
+# trim DAC: 95 half units a side, cap_cmim of 1.14 um (cells/trimdac.sch: 1 + 2 + 4 + 8 + 16 + 32
+# on the bits and 32 on the reference, 190 in the cell), every one taken as switched each clock,
+# so its kT/C is a bound
+DAC_UNITS = 95
 DAC_UNIT_UM = 1.14
+# benches/noise.sp writes each island's charge in pC (1 V of its controlled sources is 1 pC)
+CHARGE_UNIT = 1e-12
 
 
 class NoiseError(Exception):
@@ -82,6 +85,27 @@ def variance(freq, density):
     """Integral of density^2 over the spectrum's whole range, on a log grid."""
     psd = density ** 2
     return float(np.trapezoid(psd * freq, np.log(freq)))
+
+
+def sampled_psd(freq, density, at, clock_hz):
+    """One-sided PSD at the frequencies `at` (0 to clock_hz/2) of the spectrum sampled once a
+    clock: S(f) + sum over k >= 1 of S(k fs - f) + S(k fs + f). A part below fs/2 stays at its
+    own frequency; the rest lands where it aliases. The spectrum is 0 above its last frequency
+    and taken flat below its first, interpolated linearly in log frequency between."""
+    psd = density ** 2
+    logf = np.log(freq)
+    at = np.asarray(at, dtype=float)
+
+    def s(f):
+        f = np.asarray(f, dtype=float)
+        out = np.interp(np.log(np.maximum(f, freq[0])), logf, psd)
+        return np.where(f > freq[-1], 0.0, out)
+
+    total = s(at)
+    images = int(math.ceil(freq[-1] / clock_hz)) + 1
+    for k in range(1, images + 1):
+        total = total + s(k * clock_hz - at) + s(k * clock_hz + at)
+    return total
 
 
 # ---- LADDER ----
@@ -155,11 +179,12 @@ def unit_cap(side_um, area_ff_um2=1.5, edge_ff_um=0.04):
 # ---- SOURCES ----
 
 def sources(table, spectra, temp_c, dac_cap):
-    """Every noise source as (name, node, charge variance) or (name, None, output variance).
+    """Every noise source as (name, node, white variance, spectrum): node None goes to the output
+    with gain 1. A source with a spectrum has white variance None.
 
-    spectra[(node, phase)] is the differential noise density across the feedback capacitors of
-    that integrator's network held in that phase; spectra["adc"] is that on the ADC's
-    capacitors in p1, where the output is read.
+    spectra[(node, phase)] is the differential charge density (pC/sqrt(Hz)) through the branches
+    of that integrator's summing island held in its transfer phase; spectra["adc"] is the voltage
+    density on the ADC's capacitors in p1, where the output is read.
     """
     kt = BOLTZMANN * (temp_c + 273.15)
     out = []
@@ -168,24 +193,40 @@ def sources(table, spectra, temp_c, dac_cap):
         phase = row["phase"]
         if (node, phase) not in spectra:
             raise NoiseError(f"no spectrum of int{node[1]} in p{phase}, its transfer phase")
-        var = variance(*spectra[(node, phase)])
-        out.append((f"ota_int{node[1]}_p{phase}", node, row["cf_q"] ** 2 * var))
+        freq, density = spectra[(node, phase)]
+        out.append((f"ota_int{node[1]}_p{phase}", node, None, (freq, density * CHARGE_UNIT)))
         for src, c, _ in row["branches_q"]:
-            out.append((f"ktc_c{src[1] if src != 'vin' else 'in'}{node[1]}", node, 2 * kt * c))
-    out.append(("ktc_dac", "v1", 2 * kt * dac_cap))
+            out.append((f"ktc_c{src[1] if src != 'vin' else 'in'}{node[1]}", node, 2 * kt * c, None))
+    out.append(("ktc_dac", "v1", 2 * kt * dac_cap, None))
     if "adc" not in spectra:
         raise NoiseError("no spectrum of the ADC's capacitors in p1, where the output is read")
-    out.append(("read_int5_p1_adc", None, variance(*spectra["adc"])))
+    out.append(("read_int5_p1_adc", None, None, spectra["adc"]))
     return out
 
 
-def output_noise(table, spectra, temp_c, clock_hz, band_hz, dac_cap):
-    """In-band output variance of every source, in V^2."""
+def output_noise(table, spectra, temp_c, clock_hz, band_hz, dac_cap, white=False, points=501):
+    """In-band output variance of every source, in V^2.
+
+    A white source spreads over 0 to fs/2. A spectrum is sampled once a clock
+    (sampled_psd) and goes through the ladder at the frequency where it lands; with white=True
+    it is folded as white instead (its whole variance spread over 0 to fs/2), the former
+    treatment, kept for comparison."""
     gains = {node: band_power_gain(table, node, clock_hz, band_hz) for node in NODES}
+    # linear through the band, and log from 1 Hz so that a spectrum rising as 1/f toward low
+    # frequencies is followed there
+    freqs = np.union1d(np.linspace(0.0, band_hz, points), np.logspace(0, math.log10(band_hz), 241))
+    h2 = {node: np.abs(transfer(table, node, freqs, clock_hz)) ** 2 for node in NODES}
+    h2[None] = np.ones_like(freqs)
     result = []
-    for name, node, var in sources(table, spectra, temp_c, dac_cap):
+    for name, node, var, spectrum in sources(table, spectra, temp_c, dac_cap):
         gain = 2.0 * band_hz / clock_hz if node is None else gains[node]
-        result.append((name, var * gain))
+        if spectrum is None:
+            result.append((name, var * gain))
+        elif white:
+            result.append((name, variance(*spectrum) * gain))
+        else:
+            psd = sampled_psd(*spectrum, freqs, clock_hz)
+            result.append((name, float(np.trapezoid(h2[node] * psd, freqs))))
     return result
 
 
@@ -217,14 +258,16 @@ def main(argv=None):
             temp = float(os.environ["SIGNOFF_TEMP"])
         check_operating_points(Path(args.rundir) / "run.log")
         table, clock_hz = load_table(args.table)
-        spectra = {}
+        spectra, former = {}, {}
         for node in NODES:
             phase = table[node]["phase"]
-            path = Path(args.rundir) / f"noise_x{node[1]}_p{phase}.txt"
-            spectra[(node, phase)] = read_spectrum(path)
-        spectra["adc"] = read_spectrum(Path(args.rundir) / "noise_adc_p1.txt")
+            spectra[(node, phase)] = read_spectrum(Path(args.rundir) / f"noise_x{node[1]}_p{phase}.txt")
+            former[(node, phase)] = read_spectrum(Path(args.rundir) / f"noise_cf_x{node[1]}_p{phase}.txt")
+        spectra["adc"] = former["adc"] = read_spectrum(Path(args.rundir) / "noise_adc_p1.txt")
         dac_cap = DAC_UNITS * unit_cap(DAC_UNIT_UM)
         parts = output_noise(table, spectra, temp, clock_hz, args.band, dac_cap)
+        folded = output_noise(table, spectra, temp, clock_hz, args.band, dac_cap, white=True)
+        old = output_noise(table, former, temp, clock_hz, args.band, dac_cap, white=True)
     except NoiseError as err:
         print(f"noise: {err}", file=sys.stderr)
         return 1
@@ -233,13 +276,23 @@ def main(argv=None):
     ktc = sum(v for name, v in parts if name.startswith("ktc"))
     print("info: estimate from .noise of each network held in each phase, plus kT/C "
           "(no periodic noise analysis); 0 to %.3g MHz" % (args.band / 1e6))
-    for name, v in parts:
-        print(f"info: {name} {math.sqrt(v) * 1e6:.2f} uVrms ({100 * v / total:.1f} %)")
+    print(f"info: trim DAC kT/C bound on {DAC_UNITS} half units a side, "
+          f"{dac_cap * 1e15:.1f} fF")
+    for (name, v), (_, w) in zip(parts, folded):
+        print(f"info: {name} {math.sqrt(v) * 1e6:.2f} uVrms ({100 * v / total:.1f} %), "
+              f"{math.sqrt(w) * 1e6:.2f} folded as white")
     for key, spectrum in spectra.items():
-        where = "on the ADC's capacitors in p1" if key == "adc" else \
-            f"int{key[0][1]} in p{key[1]} across its feedback capacitors"
-        print(f"info: {where} {math.sqrt(variance(*spectrum)) * 1e6:.1f} uVrms, 1 kHz to 10 GHz")
-    print(f"info: kT/C sum {math.sqrt(ktc) * 1e6:.2f} uVrms, OTAs {math.sqrt(total - ktc) * 1e6:.2f} uVrms")
+        if key == "adc":
+            print(f"info: on the ADC's capacitors in p1 {math.sqrt(variance(*spectrum)) * 1e6:.1f} uVrms, "
+                  "1 kHz to 10 GHz")
+            continue
+        q = math.sqrt(variance(*spectrum)) * CHARGE_UNIT / 1e-15
+        qcf = math.sqrt(variance(*former[key])) * CHARGE_UNIT / 1e-15
+        print(f"info: int{key[0][1]} in p{key[1]}: {q:.4f} fC through its branches, "
+              f"{qcf:.4f} fC as Cf x its voltage ({qcf / q:.2f} times), 1 kHz to 10 GHz")
+    print(f"info: kT/C sum {math.sqrt(ktc) * 1e6:.2f} uVrms, OTA networks {math.sqrt(total - ktc) * 1e6:.2f} uVrms")
+    print(f"info: folded as white from 1 kHz {math.sqrt(sum(v for _, v in folded)) * 1e6:.2f} uVrms; "
+          f"the former measure (Cf x its voltage, folded as white) {math.sqrt(sum(v for _, v in old)) * 1e6:.2f} uVrms")
     print("info: an estimate, not a periodic noise analysis")
     print(f"out_uvrms = {math.sqrt(total) * 1e6:.3f}")
     print(f"dr_db = {20 * math.log10(args.swing / math.sqrt(total)):.2f}")

@@ -68,7 +68,7 @@ documents and signoff/pending.
 | outputs unknown after reset (logic.reset_unknown) | 0 | 0 | | | logic (Icarus), CI |
 | ullscf_cal setup and hold slack, slow and fast, 5 % derate (flow.setup_slack_ns, flow.hold_slack_ns) | >= 0 ns | 7.512, 0.090 | | | flow (ORFS ihp-sg13g2, routed, extracted parasitics), CI |
 | routing violations (flow.drc_violations) | 0 | 0 | | | flow, CI |
-| output noise, 0 to 1.25 MHz, an estimate (noise.out_uvrms) | reported | 488.7 | 374.6 | 657.6 | noise (.noise of each network plus kT/C, schematic), CI; doc/notes/noise-estimate.md |
+| output noise, 0 to 1.25 MHz, an estimate (noise.out_uvrms) | reported | 341.4 | 279.0 | 402.5 | noise (.noise of the charge through each island's branches plus kT/C, schematic, INT1 from its cells), runs by hand with -j 1 (the CI's figures were 488.7, 374.6 and 657.6 with the former measure); doc/notes/noise-estimate.md |
 | offset after calibration (model.offset_after_mv) | <= 4 mV | 0.0003 | 0.0002 | 0.0002 | model (block runs at the corner), CI |
 | offset after calibration, 30 samples (model.offset_after_mv) | <= 4 mV | | 1.318 | | model, CI, seeds 1 to 30; 0.047 to 1.318 |
 | offset before trim, 30 samples (model.offset_before_mv) | reported | | -6.59 to 8.87 | | model, CI |
@@ -170,7 +170,8 @@ deck, log and figures are left in `build/signoff/ullscf.sim.tone/`. `make check`
 | model | SystemVerilog | model/ullscf_model.sv, model/ullscf_model_tb.sv | real-number model: each integrator's charge equation with its OTA's measured DC curve (finite gain, its fall with swing, offset), the measured capacitors, the DAC's six bit weights and the comparator's threshold and sign in each swap state; runs the calibration with rtl/ullscf_cal.sv (doc/notes/model-bench.md) |
 | model bench | Python and SPICE | tools/model_bench.py | the model's block runs at the row's corner and sample, then the model (bench model) |
 | ullscf_cal flow | ORFS script | flow/run.sh | ullscf_cal placed and routed on sg13g2_stdcell, timed at slow and fast with a 5 % derate (doc/notes/flow-ullscf-cal.md) |
-| noise estimate | SPICE and Python | benches/noise.sp, tools/noise.py | .noise of each integrator's network in its transfer phase plus kT/C, referred to the output (doc/notes/noise-estimate.md) |
+| noise estimate | SPICE and Python | benches/noise.sp, tools/noise.py | .noise of the charge through each summing island's branches in its transfer phase plus kT/C, referred to the output, each spectrum sampled once a clock (doc/notes/noise-estimate.md) |
+| bench networks | SPICE | benches/networks.spice | the five held integrator networks, shared by the stb and noise decks (doc/notes/stb-real-loop.md) |
 
 ### Ports of ullscf_core
 

@@ -84,8 +84,8 @@ figure is from `signoff run signoff/ullscf.toml` in the clean-clone CI run named
 | trim DAC step (dac.step_min_mv to step_max_mv) | 1.25 to 1.40 mV | 1.282 | 1.290 | 1.300 | dac, extracted int1 |
 | comparator threshold, 30 samples at ss_cold (compos.comp_offset_mv) | <= 10 mV | | | 5.31 | compos, schematic |
 | swap residual, 30 samples (compos.swap_residual_mv) | <= 1.25 mV | | | 1.06 | compos, schematic |
-| output noise 0 to 1.25 MHz, an estimate (noise.out_uvrms) | reported | 374.6 | 488.7 | 657.6 | noise, schematic |
-| dynamic range at 0.8 Vppd, from that estimate (noise.dr_db) | reported | 52.7 | 55.2 | 57.6 | noise, schematic |
+| output noise 0 to 1.25 MHz, an estimate (noise.out_uvrms) | reported | 279.0 | 341.4 | 402.5 | noise, schematic, runs by hand (not from the CI run) |
+| dynamic range at 0.8 Vppd, from that estimate (noise.dr_db) | reported | 56.9 | 58.4 | 60.1 | noise, schematic, runs by hand (not from the CI run) |
 | sequencer setup, hold slack, slow and fast, 5 % derate | >= 0 ns | | 7.512, 0.090 | | flow (ORFS ihp-sg13g2) |
 
 The droop, rejection and gain of the transistors sit within 0.9 dB of the quantised ladder
@@ -124,9 +124,11 @@ offset beyond that span saturates the code at 0 or 63, and cal_done still rises.
 
 ngspice has no periodic noise analysis, so the noise figure is an estimate: a .noise run of
 each integrator's network held in each phase, plus kT/C of every sampling capacitor, referred
-to the output and integrated from 0 to 1.25 MHz (doc/notes/noise-estimate.md). Its method of
-taking each integrator's charge is under review (design review D9): it counts the OTA's noise
-too high on INT2, INT4 and INT5, so the figure is an upper estimate.
+to the output and integrated from 0 to 1.25 MHz (doc/notes/noise-estimate.md). Each
+integrator's noise is the charge through its branches in its transfer phase (design review D9),
+and each spectrum goes through the ladder at the frequency where it lands once sampled. A
+one-branch case of known answer holds the method (2kT Cs within 1 %). Below 1 kHz nothing is
+simulated; flicker noise continued there as 1/f to 1 Hz would add about 12 % at typical.
 
 ## Layout
 
@@ -146,7 +148,8 @@ signoff/pending lists each item with its figures. In short:
 - stb_op_agreement: stb's held operating point lies 2.5 to 4.5 mV from its transient, against a
   2 mV project row.
 - int1's drawn summing nodes sit 28 to 44 mV above 0.30 V on the extraction (review D8); the
-  redraw and its row are not done, and stb and noise do not yet place the extraction.
+  redraw and its row are not done, and stb and noise do not yet place the extraction (stb's
+  loop probes sit inside int1; doc/notes/stb-real-loop.md, doc/notes/noise-estimate.md).
 - The comparator's swap residual has little margin at some crossings, the DAC's step spread
   over mismatch has no row yet, int1's bootstrap nodes run in its shared wiring channel, and the
   whole-core benches were not run at the corner crossings.

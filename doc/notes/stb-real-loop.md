@@ -20,6 +20,32 @@ carries what samples it in the filter:
 | INT4 | INT3's c43 and INT5's c45 (p1) |
 | INT5 | INT4's c54 (p2), bridge cb53, the ADC, the comparator's four input switches (open) |
 
+The networks are in benches/networks.spice, which the stb and noise decks both include; before
+they were two copies in the two decks. stb's run netlists at tt (both temperatures) differ from
+those of the two copies only by the definition of stbnet1d below, which stb does not place, and
+every one of the 387 figures it prints at each temperature reads the same digits.
+
+The file also builds INT1's network from the int1 subcircuit (stbnet1d), as the core does, so
+that signoff would put int1's extraction there. stb cannot use it: the loop probes go between
+the OTA's outputs and the rest of the network, and int1 keeps both inside. stb keeps INT1 built
+from its cells (stbnet1). A run by hand with stbnet1d, INT1's loop left unprobed (a copy of
+the deck outside CI, its loop-gain lists without x1), read at tt and ff_hot:
+
+| run | op_sum_dev_mv | op_out_dev_mv | pm_diff_deg, pm_cm_deg (INT2 to INT5) | at 85 C |
+|---|---|---|---|---|
+| tt, -40 C, int1 extracted | 51.7 | 13.9 | 81.7, 60.9 | transient stopped: timestep too small in int1's extraction |
+| ff_hot, -40 C, int1 extracted | 57.5 | 17.9 | 81.2, 58.3 | transient stopped: timestep too small at vcasn |
+| tt, -40 C, int1 schematic (--schematic) | 10.6 | 4.3 | 81.7, 60.8 | transient stopped: timestep too small at INT5's probe |
+| ff_hot, -40 C, int1 schematic (--schematic) | 15.6 | 6.4 | 81.2, 58.1 | transient stopped: timestep too small at INT5's probe |
+
+On the extraction INT1's summing nodes sit at 0.352 V in p1 and 0.330 V in p2 at tt, -40 C
+(0.357 and 0.333 V at ff_hot), so stb_op_inputs (at most 20 mV) fails there, and
+stb_op_outputs (at most 10 mV) too, as the redraw of review D8 is meant to mend; the limits are
+unchanged. At 85 C every run with stbnet1d stopped in its transient, where the committed deck
+runs; the cause was not found. The committed deck (stbnet1) at tt reads, both before and after
+the file: op_sum_dev_mv 10.541 and 11.066, op_out_dev_mv 4.3649 and 4.1772, pm_diff_deg 81.747
+and 82.693, pm_cm_deg 60.771 and 66.493 (-40 and 85 C); 5 minutes a corner, -j 1.
+
 The ADC is 0.5 pF a side (cap_cmim 18 x 18 um) that meets the output through a sw_boot while
 p1 is high and is reset to vcmo by a sw_n on p2b, so INT5 sees it in p1 only. The other
 integrators' outputs are held at vcmo and their summing nodes at vcmi, the values they hold in

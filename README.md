@@ -334,4 +334,9 @@ windows read back, a second window past the record that must fail), and
 known offsets before and after the swap, tests/cases/compsel_ideal.spice: both thresholds and
 the residual within the search's 0.0625 mV step, a factor of 2, either state the worst, both
 offsets in both orders, a threshold off the search's grid, a dead comparator that reads at
-the 15.9 mV rail, a missing or failed figure that must fail).
+the 15.9 mV rail, a missing or failed figure that must fail), and `tests/test_noise.py` (the
+noise estimate's ladder transfer against the filter response and offset_gains, one branch into
+an ideal integrator in ngspice, tests/cases/noise_branch.sp: 2kT Cs through the branch within
+10 % and the former Cf measure (Cs + Cp) / Cs times high for an amplifier noise, a band of noise
+at 100 kHz, at fs - 100 kHz and at 3 MHz through the ladder where it lands, the trim DAC's 190
+units, the kit resistors' 4kTR, bad or missing spectra that must fail).

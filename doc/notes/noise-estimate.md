@@ -53,9 +53,12 @@ spectrum, tt, schematic:
 | Cf x its voltage / branches | 1.31 | 1.92 | 2.01 | 1.85 | 2.21 |
 
 By hand, taking the OTA's input capacitance as about 150 fF (2/3 W L Cox of its 48 um / 0.5 um
-PMOS pair with Cox assumed near 9 fF/um^2, not read from the kit) and 5 to 20 fF of wiring: INT2 (224 fF switched, no bridge) 1.7 to 1.8, INT3 (629 fF, 434 fF of bridges) 1.96,
-INT1 (1421 fF with the DAC, 168 fF bridge) 1.23 to 1.25. The ratios read are a little higher,
-as the switch noise (ratio 1) is in both and the high-frequency part sees more of the node.
+PMOS pair with Cox assumed near 9 fF/um^2, not read from the kit) and 5 to 20 fF of wiring:
+INT2 (224 fF switched, no bridge) 1.7 to 1.8, INT3 (629 fF, 434 fF of bridges) 1.96, INT1
+(1421 fF with the DAC, 168 fF bridge) 1.23 to 1.25. The ratios read are 0.05 to 0.2 higher,
+though the switch noise (ratio 1) in both pulls them down: the hand count leaves out part of
+the summing node (the switches' junctions, the OTA's gate overlap), and is only a check of
+size.
 
 **Anchor (tests/cases/noise_branch.sp, run by tests/test_noise.py in under a second).** One
 differential branch (Cs 100 fF, two 500 ohm switches a side) into an integrator (Cf 200 fF,
@@ -166,7 +169,8 @@ netlists (no cell of this bench is drawn), an estimate:
 | ff_hot, 1.32 V, 85 C | 402.5 | 56.94 | 150.8 | 373.2 | 203.6 | 657.6, 52.67 | 59 s |
 
 "Before" is the former measure and treatment (Cf times its voltage, folded as white, 102 DAC
-units), runs noise_before_C of the same day. The new bench also prints the former measure on its
+units), runs noise_before_C of the same day. Folded as white, the new spectra give 307.5, 250.5 and
+353.1 uVrms at tt, ss_cold and ff_hot. The new bench also prints the former measure on its
 own spectra: 488.73 (tt), 374.61 (ss_cold) and 657.55 uVrms (ff_hot), within 0.02 uVrms of
 the before runs (the DAC's 95 units account for that), so the deck's networks did not move.
 The figure falls by 30 % at tt, 26 % at ss_cold and 39 % at ff_hot: the OTA part by the

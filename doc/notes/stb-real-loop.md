@@ -44,7 +44,9 @@ stb_op_outputs (at most 10 mV) too, as the redraw of review D8 is meant to mend;
 unchanged. At 85 C every run with stbnet1d stopped in its transient, where the committed deck
 runs; the cause was not found. The committed deck (stbnet1) at tt reads, both before and after
 the file: op_sum_dev_mv 10.541 and 11.066, op_out_dev_mv 4.3649 and 4.1772, pm_diff_deg 81.747
-and 82.693, pm_cm_deg 60.771 and 66.493 (-40 and 85 C); 5 minutes a corner, -j 1.
+and 82.693, pm_cm_deg 60.771 and 66.493 (-40 and 85 C); at ff_hot after the file,
+op_sum_dev_mv 15.969 and 16.356, op_out_dev_mv 6.4199 and 4.5943, pm_diff_deg 80.881 and
+80.899, pm_cm_deg 58.137 and 62.222; 4 to 5 minutes a corner, -j 1.
 
 The ADC is 0.5 pF a side (cap_cmim 18 x 18 um) that meets the output through a sw_boot while
 p1 is high and is reset to vcmo by a sw_n on p2b, so INT5 sees it in p1 only. The other

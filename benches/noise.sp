@@ -135,7 +135,7 @@ Vy40 y40 0 {vdd}
 * the island's charge fixed while the switches are closed, this is what its summing node keeps
 * when they open (doc/notes/noise-estimate.md). The trim DAC at code 32 has bit 5's 32 half units
 * and the reference's 32 on each of INT1's summing nodes. In fC (gains up to 1800) these outputs
-* kept the operating point from converging at ss_cold; in pC their gains are 0.1 to 1.8.
+* kept the operating point from converging at ss_cold; in pC their gains are 0.07 to 1.8.
 .param cdac32={32*(1.5e-15*1.14*1.14 + 0.04e-15*4*1.14)}
 Eq1_1 q1_1 0 x1.rn x1.ln {1e12*cin1}
 Eq1_2 q1_2 q1_1 x1.rp x1.lp {-1e12*cin1}

@@ -39,7 +39,7 @@ and INT2 branches and the trim DAC's 32 + 32 half units set at code 32). .noise 
 the transfer phase, integrated from 1 kHz to 10 GHz, is the charge variance. In fC, with gains
 up to 1800, these outputs kept the operating point from converging at ss_cold (gmin and source
 stepping failed on their nodes, and every summing node came out 0.35 to 0.56 V from 0.30 V,
-which tools/noise.py refused); in pC (gains 0.1 to 1.8) it converges at every corner.
+which tools/noise.py refused); in pC (gains 0.07 to 1.8) it converges at every corner.
 
 The former measure took Cf times the voltage across Cf. For the OTA's noise, which moves vs,
 Cf d(vo - vs) = (Cs + Cb + Cin + Cp) d vs while the branches move Cs d vs, so it counted the
@@ -135,8 +135,9 @@ int1 subcircuit (stbnet1d), where signoff puts int1's extraction. With it the he
 point converges at every corner on int1's schematic (--schematic) and at tt and ff_hot on its
 extraction, but at ss_cold on the extraction the operating point in p2 does not: gmin and
 source stepping fail and every summing node comes out 0.37 to 0.57 V from 0.30 V, which
-tools/noise.py refuses, with the charge outputs in pC or in nC. So the deck keeps INT1 built
-from its cells; the runs with stbnet1d are below.
+tools/noise.py refuses, with the charge outputs in pC or in nC, and with nodesets on int1's
+OTA (0.42 V on x1 and x2, as stbamp has). So the deck keeps INT1 built from its cells; the runs
+with stbnet1d are below.
 
 ## Hand figure for kT/C
 

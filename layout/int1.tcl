@@ -21,17 +21,29 @@ set tm1w 1640             ;# TopMetal1 strip on a ladder column, its least width
 
 # ---- DRAWING ----
 proc um {v} { format %.3fum [expr {$v / 1000.0}] }
+set yo 0                  ;# devices are drawn from y = 0; the switch band beside the array sets yo
 proc rect {layer x1 y1 x2 y2} {
-    box [um $x1] [um $y1] [um $x2] [um $y2]
+    box [um $x1] [um [expr {$y1 + $::yo}]] [um $x2] [um [expr {$y2 + $::yo}]]
     paint $layer
 }
 proc sq {layer x y half} { rect $layer [expr {$x - $half}] [expr {$y - $half}] [expr {$x + $half}] [expr {$y + $half}] }
 
-# A metal2 stub rises from (x, y) to the net's track in the channel; a metal4 stub
-# falls from a capacitor terminal at (x, y).
+# A metal2 stub runs from (x, y) to the net's track in the channel; a metal4 stub
+# falls from a capacitor terminal at (x, y). In the switch band beside the array, the right
+# plates and summing nodes rise to their TopMetal2 strap (spins) and the other nets fall
+# below the band and on to the channel on metal4, like a capacitor's (bpins).
 set pins {}
 set cpins {}
-proc pin {net x y} { lappend ::pins [list $net $x $y] }
+set spins {}
+set bpins {}
+set band 0
+proc pin {net x y} {
+    if {$::band} {
+        lappend ::[expr {$net in $::straps ? "spins" : "bpins"}] [list $net $x [expr {$y + $::yo}]]
+    } else {
+        lappend ::pins [list $net $x [expr {$y + $::yo}]]
+    }
+}
 proc cpin {net x y} { lappend ::cpins [list $net $x $y] }
 
 proc via1pad {net x y} {
@@ -310,13 +322,13 @@ gds readonly true
 gds read $env(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/gds/sg13g2_stdcell.gds
 load int1
 
-# INPUT SHORT MUX AND INPUT BRANCH
+# INPUT SHORT MUX AND INPUT BRANCH (the switches on the right plates stand in the switch
+# band beside the array, below)
 stdcell sg13g2_inv_1 1440 {{p1n 970 1690} {p1 470 1685}} vdd vss
 stdcell sg13g2_nor2_1 1920 {{pin 985 910} {p1n 515 1685} {short_in 1450 1685}} vdd vss
 stdcell sg13g2_and2_1 2400 {{psh 1995 2680} {p1 440 680} {short_in 975 1650}} vdd vss
 set mux {{xlp pin inp lp} {xln pin inn ln} {xmp psh vcmo lp} {xmn psh vcmo ln}}
-group n vss [concat [boot_row $mux] [list [sw_n rp vcmo p1eb] [sw_n rn vcmo p1eb] \
-    [sw_n lp vcmi p2] [sw_n ln vcmi p2] {*}[sw_sum rp sn rn sp p2]]]
+group n vss [concat [boot_row $mux] [list [sw_n lp vcmi p2] [sw_n ln vcmi p2]]]
 set pv {}
 foreach b $mux { lassign $b i ph; lappend pv {*}[boot_p $i $ph] }
 group p vdd $pv
@@ -325,8 +337,7 @@ foreach b $mux { group p [lindex $b 0].y [boot_y [lindex $b 0]] }
 # DAMPING AND INT2 BRANCHES (spice/scbranch.spice)
 foreach {br inp inn} {d outp outn e v2p v2n} {
     set sw [list [list x${br}lp p1 $inp ${br}lp] [list x${br}ln p1 $inn ${br}ln]]
-    group n vss [concat [boot_row $sw] [list [sw_n ${br}rp vcmo p1eb] [sw_n ${br}rn vcmo p1eb] \
-        [sw_n ${br}lp vcmi p2] [sw_n ${br}ln vcmi p2] {*}[sw_sum ${br}rp sp ${br}rn sn p2]]]
+    group n vss [concat [boot_row $sw] [list [sw_n ${br}lp vcmi p2] [sw_n ${br}ln vcmi p2]]]
     group p vdd [concat [boot_p x${br}lp p1] [boot_p x${br}ln p1]]
     group p x${br}lp.y [boot_y x${br}lp]
     group p x${br}ln.y [boot_y x${br}ln]
@@ -365,7 +376,7 @@ foreach i {xlp xln xmp xmn xdlp xdln xelp xeln} {
 }
 set tracks [concat {p1n pin psh short_in p1 p1e p1eb p1b p2 p2e p2b p2eb} $boots {
     - vdd vbp vcasp vcasn vbn vbcm vcmo vcmi cmc tail cmg tm cm1 - vss -
-    inp inn - lp ln - rp rn - dlp dln - drp drn - elp eln - erp ern - v2p v2n - v3p v3n -
+    inp inn - lp ln - dlp dln - elp eln - v2p v2n - v3p v3n -
     x1 x2 - f1 f2 - t1 t2 - z1 z2 - a1 a2 - b1 b2 - . sp . sn . - . outp . outn . -}]
 foreach p $pins {
     if {[lindex $p 0] ni $tracks} { error "net [lindex $p 0] has no track" }
@@ -381,9 +392,10 @@ foreach b $mux { column $boot_c 1 [lindex $b 0].y [lindex $b 0].x }
 
 foreach i {xdlp xdln xelp xeln} { column $boot_c 1 $i.y $i.x }
 
-# Ladder capacitors and INT1's input. A column is {capacitor side units}; its top plate
-# leaves on TopMetal1, drops through TopVia2 onto a TopMetal2 strip that crosses the bottom
-# dummy row, and returns to TopMetal1 and metal5 below it. The order is mirror-symmetric
+# Ladder capacitors and INT1's input. A column is {capacitor side units}. Its top plate
+# (TopMetal1) is a right plate or a summing node; it joins its net's TopMetal2 strap through
+# one TopVia2, and the straps run across the array to the switch band at its right end. Its
+# bottom plate (metal5) is on the driven side and falls to the channel. The order is mirror-symmetric
 # about the middle column (a dummy), each column's mirror holding the same capacitor and
 # units on the other side, with P or N on the right so that every half's units centre on the
 # middle column: units x distance sum to zero for each capacitor (doc/notes/int1-layout.md).
@@ -395,6 +407,13 @@ set order {
     c21 N 9  cb P 8   cf N 12  ci P 9   cd P 12  c21 N 9  cf N 12  ci N 10  cf P 11  cb N 4
     cf P 11  c21 P 10 cf P 11  cf P 11  cd N 5   cf N 12  cf N 11
 }
+# The straps, on TopMetal2 over the array at these heights over the lowest unit (nm), 4.2 to
+# 4.55 um apart (TopMetal2's least space is 2 um): each net of a pair has one neighbour besides
+# its mate, the same distance off as the other's (sp: drp, sn: drn; rp: erp, rn: ern). drp,
+# sp, sn, drn reach the short columns (cb31 4 units, cd1 5); the others need 9. A TopVia2
+# pad's edges lie inside a unit, since TopMetal1 keeps 0.6 um from a MIM edge outside it.
+set strapy {drp 700 sp 5000 sn 9200 drn 13500 erp 17700 rp 21900 rn 26450 ern 30650}
+set straps [dict keys $strapy]
 set nets {cf {sn outp sp outn} c21 {erp elp ern eln} cd {drp dlp drn dln} cb {sp v3p sn v3n}
     ci {rp lp rn ln} - {vss vss vss vss}}
 set sums {}
@@ -420,7 +439,7 @@ proc lcol {n top bot} {
     set vss [expr {$top eq "vss"}]
     set e [expr {$vss ? 200 : ($s - $::tm1w) / 2}]
     rect m5 [expr {$x - 600}] [expr {$vss ? $y0 - 5640 : $y0 - 600}] [expr {$x + $s + 600}] $m5top
-    rect m6 [expr {$x + $e}] [expr {$vss ? $y0 - 5480 : $y0 - 1440}] [expr {$x + $s - $e}] [expr {$ytop - 200}]
+    rect m6 [expr {$x + $e}] [expr {$vss ? $y0 - 5480 : $y0 - 460}] [expr {$x + $s - $e}] [expr {$ytop - 200}]
     for {set i 0} {$i < $n} {incr i} {
         set y [expr {$y0 + $i * ($s + 600)}]
         rect mimcap $x $y [expr {$x + $s}] [expr {$y + $s}]
@@ -440,14 +459,11 @@ proc lcol {n top bot} {
     if {$vss} {
         sq via5 $xc [expr {$y0 - 900}] 310
     } else {
-        sq via6 $xc [expr {$y0 - 440}] 950
-        rect m7 [expr {$xc - 1000}] [expr {$y0 - 9120}] [expr {$xc + 1000}] [expr {$y0 + 560}]
-        sq via6 $xc [expr {$y0 - 8120}] 950
-        rect m6 [expr {$x + 200}] [expr {$y0 - 10300}] [expr {$x + $s - 200}] [expr {$y0 - 7120}]
-        sq via5 $xc [expr {$y0 - 9600}] 310
-        rect m5 [expr {$xc - 410}] [expr {$y0 - 10010}] [expr {$xc + 900}] [expr {$y0 - 9190}]
-        sq via4 [expr {$xc + 700}] [expr {$y0 - 9600}] 100
-        cpin $top [expr {$xc + 700}] [expr {$y0 - 9450}]
+        # the top plate joins its net's strap; the TopVia2 pad stays 1.64 um off the dummy on top
+        set sy [expr {$y0 + [dict get $::strapy $top]}]
+        if {$sy > $ytop - 1150} { error "a column of $n units is too short for the $top strap" }
+        sq via6 $xc $sy 950
+        lappend ::sx($top) $xc
     }
     set ::cx [expr {$x + $s + 1200}]
 }
@@ -463,7 +479,65 @@ lcol $rows vss vss
 # the bottom row's vss strips, from the first column to the last
 rect m5 [expr {$xl0 - 600}] [expr {$y0l - 5640}] [expr {$cx - 600}] [expr {$y0l - 1440}]
 rect m6 [expr {$xl0 + 200}] [expr {$y0l - 5480}] [expr {$cx - 1400}] [expr {$y0l - 3700}]
-set cx [expr {$cx + 1200}]
+
+# ---- SWITCH BAND ----
+# The switches on the right plates stand in one NMOS region beside the array's right end,
+# under the straps: a right plate is its columns' TopMetal1, its strap and the two switches,
+# and never enters the channel. Each side's plate, summing-node and gate pins rise on metal2
+# to a via stack onto their strap; vcmo, the phases and vss fall to the channel. sp and sn
+# fall from their straps to short tracks that reach the OTA's input pair below.
+proc vpad {x y} {
+    foreach l {m2 m3 m4} { rect $l [expr {$x - 100}] [expr {$y - 400}] [expr {$x + 100}] [expr {$y + 400}] }
+}
+proc stack {x y} {
+    vpad $x $y
+    foreach v {via2 via3 via4} { sq $v $x $y 100 }
+    sq via5 $x $y 310
+    sq via6 $x $y 950
+}
+set xd [expr {$cx + 1300}]
+foreach n {sp sn} {
+    set sy [expr {$y0l + [dict get $strapy $n]}]
+    stack $xd $sy
+    cpin $n $xd [expr {$sy + 150}]
+    lappend sx($n) $xd
+    incr xd 1000
+}
+set x [expr {$cx + 3000}]
+set yo [expr {$y0l - 6000}]
+set band 1
+set bsw {}
+foreach {br sa sb} {"" sn sp d sp sn e sp sn} {
+    lappend bsw [sw_n ${br}rp vcmo p1eb] [sw_n ${br}rn vcmo p1eb] {*}[sw_sum ${br}rp $sa ${br}rn $sb p2]
+}
+group n vss $bsw
+set band 0
+set yo 0
+set yb [expr {$y0l - 8200}]
+foreach p $bpins {
+    lassign $p n px py
+    rect m2 [expr {$px - 100}] [expr {$yb - 200}] [expr {$px + 100}] [expr {$py + 400}]
+    vpad $px $yb
+    sq via2 $px $yb 100
+    sq via3 $px $yb 100
+    cpin $n $px [expr {$yb + 150}]
+}
+foreach p $spins {
+    lassign $p n px py
+    set sy [expr {$y0l + [dict get $strapy $n]}]
+    rect m2 [expr {$px - 100}] [expr {min($py - 100, $sy)}] [expr {$px + 100}] [expr {max($py + 250, $sy)}]
+    stack $px $sy
+    lappend sx($n) $px
+}
+# the straps: both nets of a pair over the same length
+foreach {a b} {drp drn sp sn erp ern rp rn} {
+    set xs [lsort -integer [concat $sx($a) $sx($b)]]
+    foreach n [list $a $b] {
+        set sy [expr {$y0l + [dict get $strapy $n]}]
+        rect m7 [expr {[lindex $xs 0] - 1000}] [expr {$sy - 1000}] [expr {[lindex $xs end] + 1000}] [expr {$sy + 1000}]
+    }
+}
+set cx [expr {max($cx + 1200, $x)}]
 
 # OTA compensation and CMFB capacitors
 column $ota_cc 1 outp z1

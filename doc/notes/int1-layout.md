@@ -2,16 +2,17 @@
 
 INT1 (OTA, CMFB, the switches of its three branches, the short-mux logic and its capacitors)
 is drawn by `layout/int1.tcl` in Magic and written to `build/layout/int1.gds` by `make layout`.
-The block is 469 x 145 um. `doc/int1_layout.png` is made from the GDS by
+The block is 485 x 141 um (the first cut was 451 x 137 um, the second 469 x 145 um). `doc/int1_layout.png` is made from the GDS by
 `layout/int1_png.py`.
 
 ## Floorplan
 
-We use three bands, from the bottom:
+We use three bands, from the bottom, and a switch band beside the array:
 
 - One row of devices, left to right: the three kit cells of the short mux, the input branch,
   the damping branch, the INT2 branch, the OTA, the CMFB. Each branch is an NMOS region
-  (its switches and the NMOS of its sw_boot cells) followed by one n-well for the sw_boot
+  (its switches on the left plates and the NMOS of its sw_boot cells; the switches on its
+  right plates stand in the switch band) followed by one n-well for the sw_boot
   PMOS on vdd and one floating n-well per sw_boot for the two PMOS on its boosted node y.
   The OTA has a vdd n-well, an n-well of its own for the input pair (body on tail), an NMOS
   region and the two rppd zero resistors. Every region has its body tap along its bottom;
@@ -19,12 +20,33 @@ We use three bands, from the bottom:
 - A wiring channel of metal3 tracks, one per net. Every other device terminal rises to its
   track on a metal2 stub, every capacitor terminal falls to it on a metal4 stub, with one
   via where they meet. Phases, logic and bootstrap nodes take the bottom tracks. Each
-  differential pair (inp/inn, the branch plates, v2, v3, the OTA's inner nodes, sp/sn,
+  differential pair (inp/inn, the left plates, v2, v3, the OTA's inner nodes, sp/sn,
   outp/outn) lies between two vss shield tracks, so both nets of a pair see the same
   neighbours; sp/sn and outp/outn have an empty track on each side as well. The shields
-  are tied to vss by a metal4 strap at the left end.
+  are tied to vss by a metal4 strap at the left end. The right plates (rp/rn, drp/drn,
+  erp/ern) have no track, and sp/sn have short ones: from the OTA's input pair (x = 311 and
+  328 um) to where they fall from their straps beside the array (363 and 364 um).
 - The capacitor array: MIM columns on metal5 bottom plates with TopMetal1 strips joining
-  the top plates (see below).
+  the top plates (see below). Every ladder column's top plate is a right plate or a
+  summing node (cin1, cd1, c21: rp/rn, drp/drn, erp/ern; cf1, cb31: sn/sp); its bottom
+  plate, on the driven side, falls to the channel as before. Each top plate joins its net's
+  TopMetal2 strap through one TopVia2 on its TopMetal1 strip. The eight straps run across
+  the array, 2 um wide, to the switch band; both nets of a pair run over the same length.
+  Their heights over the lowest unit: drp 0.7, sp 5.0, sn 9.2, drn 13.5, erp 17.7, rp 21.9,
+  rn 26.45, ern 30.65 um. Each net of a pair has one neighbour besides its mate, the same
+  distance off as the other's (sp: drp, sn: drn; rp: erp, rn: ern, all 4.2 um, 4.55 between
+  rp and rn). drp, sp, sn and drn are low enough for the short columns (cb31 4 units, cd1 5
+  units), the others for 9 units. Each TopVia2 pad has both edges inside a unit, since
+  TopMetal1 must keep 0.6 um from a MIM edge outside it (MIM.e); this fixed the heights.
+- The switch band: one NMOS region at the right end of the array, at the height of its
+  bottom dummy row, holding the twelve switches on the right plates (xrp, xrn, xsp, xsn,
+  then the damping and INT2 branches' alike, drawn by `sw_n` and `sw_sum` as in the row).
+  A right plate is thus its columns' TopMetal1, its strap, two metal2 risers and two
+  switches, and never enters the channel. Each plate or summing-node pin rises on metal2
+  to a via stack (via2 to TopVia2) under its strap; vcmo, p1eb, p2 and vss fall below the
+  band and on to the channel on metal4, as a capacitor terminal does, so they cross the
+  OTA's metal2 stubs without touching them. sp and sn leave their straps beside the band,
+  on a via stack and a metal4 stub, for their short tracks.
 
 Devices are drawn with vertical fingers, source/drain strips contacted over their whole
 width, and a poly bar joining the gates above the diffusion (and a second bar below where
@@ -79,12 +101,11 @@ compares parallel fingers as one device.
 - The dummy ring around the ladder array: a row of units along the bottom, under all 49
   columns, the full end columns and the middle column (12 units and one on top each), all on
   vss (88 units). The bottom row has its own metal5 and TopMetal1 strips, tied to vss through
-  the three vss columns. A ladder column's top plate crosses that row on TopMetal2: TopVia2
-  on its TopMetal1 strip over its lowest unit, down the TopMetal2 strip, TopVia2 onto a
-  TopMetal1 pad below the row, then TopVia1, metal5 and metal4 to the channel. The bottom
-  row's units stand 2.04 um from the lowest ladder unit (0.6 um between units of a column,
-  1.8 um between columns), as the TopMetal1 spacing between the column's strip and the row's
-  strip (1.64 um) and the row's own contact require. Along the top, each column carries a
+  the three vss columns. The bottom row's units stand 2.04 um from the lowest ladder unit
+  (0.6 um between units of a column, 1.8 um between columns), as the TopMetal1 spacing
+  between the column's strip and the row's strip (1.64 um) and the row's own contact require
+  (the second drawing took each top plate across this row on TopMetal2 and down to the
+  channel; the top plates now leave on their straps over the array). Along the top, each column carries a
   shorted unit (both plates on the column's bottom-plate net) 1.7 um above its last unit;
   these are not on vss, which would take a metal5 island of their own beside the column's
   plate, and the columns' heights differ, so the top edge is not straight.

@@ -365,9 +365,15 @@ that answers it. A row whose answer is not built yet says so and stands on signo
        at 0.328 to 0.344 V on the extraction (dac bench), 6 mV from the OTA's 0.35 V input limit
        at ff_cold, while stb, built from the cells, reads 0.300 V
      - high
-     - not answered yet: INT1's right plates and summing nodes off the wiring channel, a row on
-       the summing-node common mode over the DAC's codes, stb on the extraction
-     - open; int1_extracted_core and dac_crossing_ss_cold_bcs on signoff/pending
+     - in part: INT1's right-plate switches stand in a band beside the array and the right
+       plates and summing nodes run on TopMetal2 straps over it, off the wiring channel
+       (doc/notes/int1-layout.md): right plates 53 to 68 fF, of it 10 to 22 fF to nets that
+       pump; the summing nodes read 0.320 to 0.323 V (tt, ff_hot) and 0.315 to 0.318 V
+       (ss_cold) on the dac bench, aim 0.30 +- 0.02 V; not yet: right plates at most 30 fF,
+       the common mode within 20 mV at tt and ff_hot, stb on the extraction
+     - open; the dac bench on the extraction (doc/attempts/int1_summing_node_cm.md), which stops
+       at tt and ss_cold on its first segment's settling; int1_right_plates,
+       int1_extracted_core and dac_crossing_ss_cold_bcs on signoff/pending
    * - D9
      - The noise estimate takes each state's noise as Cf times the voltage across Cf, which counts
        the OTA's noise (Cs + Cin + Cp) / Cs times too high (about 1.9 in amplitude on INT2, 4

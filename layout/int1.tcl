@@ -482,10 +482,11 @@ rect m6 [expr {$xl0 + 200}] [expr {$y0l - 5480}] [expr {$cx - 1400}] [expr {$y0l
 
 # ---- SWITCH BAND ----
 # The switches on the right plates stand in one NMOS region beside the array's right end,
-# under the straps: a right plate is its columns' TopMetal1, its strap and the two switches,
-# and never enters the channel. Each side's plate, summing-node and gate pins rise on metal2
-# to a via stack onto their strap; vcmo, the phases and vss fall to the channel. sp and sn
-# fall from their straps to short tracks that reach the OTA's input pair below.
+# at the height of its bottom dummy row: a right plate is its columns' TopMetal1, its strap
+# and the two switches, and never enters the channel. The plate and summing-node pins rise on
+# metal2 to a via stack onto their strap (spins); vcmo, the phases and vss fall below the band
+# and on to the channel on metal4 (bpins). sp and sn fall from their straps beside the band
+# to short tracks that reach the OTA's input pair below.
 proc vpad {x y} {
     foreach l {m2 m3 m4} { rect $l [expr {$x - 100}] [expr {$y - 400}] [expr {$x + 100}] [expr {$y + 400}] }
 }

@@ -117,7 +117,84 @@ compares parallel fingers as one device.
   pitch (a moved column and a P/N swap must be caught, a garbled order must fail), and that
   `set order` is what `tools/int1_cap_order.py` prints.
 
-## What the extraction shows
+## Right plates and summing nodes off the channel
+
+Each right plate is held at vcmo (0.55 V) in p1 and joins a summing node in p2, so its
+capacitance to nets that do not follow it pumps the summing node's common mode up by about
+0.25 V x Cp / (Cp + Cs), Cs = 1.42 pF a side. In the second drawing every right plate ran
+the whole channel on metal3 beside its mate, with a stub from each switch and each column.
+The third drawing (this one) takes them out of the channel (Floorplan: the straps and the
+switch band). Extracted capacitance, the sum of every `Cw` element on the net (as below);
+"second" is `signoff extract signoff/int1.toml int1` on the GDS of commit 092dd74, "third"
+is `build/signoff/int1/netlists/int1.spice` of `signoff run signoff/int1.toml` on this
+drawing (the same figures as `signoff extract` on it). "Pumping" leaves out the couplings
+among the eight nets rp, rn, drp, drn, erp, ern, sp, sn, which carry no common-mode charge
+(a right plate and any other of these are both at vcmo in p1 and both at a summing node in
+p2, or the coupling is across the closed switch), and the coupling to the plate's own bottom
+plate, which acts as part of its capacitor:
+
+| net | second drawing, total | third drawing, total | second, pumping | third, pumping |
+|---|---|---|---|---|
+| rp | 120.3 fF | 57.5 fF | 61.7 fF | 10.0 fF |
+| rn | 123.7 fF | 57.6 fF | 65.2 fF | 10.1 fF |
+| drp | 95.5 fF | 53.3 fF | 53.2 fF | 17.7 fF |
+| drn | 99.0 fF | 60.5 fF | 56.6 fF | 10.3 fF |
+| erp | 104.1 fF | 67.8 fF | 56.2 fF | 13.7 fF |
+| ern | 103.6 fF | 63.7 fF | 55.6 fF | 22.5 fF |
+| sp | 172.4 fF | 145.9 fF | | |
+| sn | 172.4 fF | 144.9 fF | | |
+| outp | 284.4 fF | 280.8 fF | | |
+| outn | 282.3 fF | 279.0 fF | | |
+
+The aim was at most 30 fF on each right plate in total; that is not met (53 to 68 fF). What
+is left is the straps: in the third drawing rp has 12.5 fF to rn and 12.3 fF to erp (the
+neighbouring straps, 2.2 um apart over some 200 um), 6.8 and 6.5 fF to sn and sp (the
+TopMetal1 strips of the cf1 and cb31 columns it crosses), 5.9 fF to vss and 5.5 fF to its
+own bottom plate lp. TopMetal2's least space is 2 um and eight straps must land on columns of
+4 to 12 units, so they cannot be spread further over the array; with the right plates'
+columns spread over 24 to 32 column pitches by the common-centroid order, a strap is at least
+115 to 155 um long. Two other drawings were extracted and dropped: the six right-plate straps
+on TopMetal1 under the bottom dummy row, 4.5 um apart, sp and sn over the array (block 27 um
+taller; right plates 60 to 76 fF, 10 to 29 fF of it to vss, the substrate under the straps),
+and rp, rn, erp, ern on TopMetal2 over the array 9 um apart with sp, drp, drn, sn on
+TopMetal1 under the row (right plates 47 to 63 fF). The pumping parts
+are the figure the common mode follows: 41.4 fF on the side that joins sp (rn, drp, erp)
+and 42.8 fF on sn's (rp, drn, ern), against 174.5 and 173.9 fF in the second drawing. The
+edge straps (drp at the bottom, ern at the top) take 7 to 9 fF more than their mates, from
+the bottom dummy row and from the substrate beside the array; the two sides differ by 1.4 fF.
+By the formula the summing nodes should sit 7 mV above vcmi (31 mV in the second drawing).
+
+Summing-node common mode, dac bench on the extraction (`signoff sim signoff/ullscf.toml dac
+--corner C --out build/signoff/dac_C`, from this worktree after `make netlists layout`,
+6.1 to 6.7 min a corner, one ngspice thread each); the second drawing's figures are the same
+bench run on a copy of commit 092dd74:
+
+| corner | second drawing | third drawing | largest distance from 0.30 V, third |
+|---|---|---|---|
+| tt | 0.3369 V at code 32 | 0.3195 to 0.3218 V | 21.8 mV (read from the stopped run) |
+| ss_cold | 0.3324 V | 0.3146 to 0.3183 V | 18.3 mV (read from the stopped run) |
+| ff_hot | 0.3396 V | 0.3222 to 0.3229 V (0.3224 at code 32) | 22.9 mV |
+
+The aim of at most 20 mV is met at ss_cold only. At tt and ss_cold the bench stops before its
+figures with its own check: the first segment's last clock moves the output by 0.00502 and
+0.00821 mV (limit 0.005; the second drawing: 0.0025 and 0.0041). The third column there is
+read from the bench's `meas` lines of each segment's summing-node mean, which ngspice printed
+before the stop; they are not the bench's printed figure. The first segment starts from
+equal outputs, and ends at -1.63 mV at tt (the second drawing: -0.97 mV). Moving drp 1.1 um
+lower (its side's pumping +2.9 fF) made it worse (-1.81 mV, creep 0.0080 mV at tt), so the
+pumping balance is not what sets it; the cause is not found. With the formula's 7 mV the
+summing nodes would read about 0.307 V if vcmi were 0.30 V at the node; they read 0.32 V, so
+some 15 mV come from elsewhere (the switches' charge and junctions are not in the figures
+above); not looked into.
+
+The int1 bench on this extraction (`signoff run signoff/int1.toml`, SIGNOFF PASS, 13.3 min)
+reads a DC gain of 1.1106, 1.1114 and 1.1092 (tt, ss_cold, ff_hot; limits 1.0931 to 1.1377)
+and an output offset of -0.94, -0.84 and -1.07 mV (the mean of the outputs held at +0.2 and
+-0.2 V input); no right plate couples to a phase by more than 0.17 fF and the summing nodes take 0.35 fF
+from p2 (2.64 fF in the second drawing); the pairs' couplings to p2 and p1eb agree within
+0.03 fF, and the right plates take 0.9 fF from vcmo (13.8 fF in the second drawing).
+
+## What the second drawing's extraction showed
 
 Wiring capacitance on the summing nodes and outputs: the sum of every `Cw` element on the
 net in the C-only extraction that `signoff run signoff/int1.toml` leaves in
@@ -150,9 +227,9 @@ node's load. What cut the rest, from separate extractions of each step:
   plate stubs), the N side's switch drawn mirrored (see Symmetry);
 - the narrower TopMetal1 strips (sp 291 to 273 fF at that step).
 
-The tracks are still long: sp and sn run from the input branch (x = 84 to 88 um) to the
-OTA's input pair (350 and 367 um), outp and outn from the first ladder columns (100 and
-114 um) to the CMFB (452 and 462 um), because one channel serves a 465 um row. The ladder caps' ratios hold as before: the fringe in
+In that drawing the tracks were still long: sp and sn ran from the input branch (x = 84 to
+88 um) to the OTA's input pair (350 and 367 um); outp and outn still run from the first
+ladder columns to the CMFB, because one channel serves the whole row. The ladder caps' ratios hold as before: the fringe in
 parallel is 1.6 % on cf1 P and N alike. The DC gain of INT1 with its damping branch (bench
 int1, extracted, `signoff run signoff/int1.toml`) reads 1.1114, 1.1114 and 1.1100 at tt,
 ss_cold and ff_hot against cin1/cd1 = 1.1154 from the ladder (the first cut: 1.1100, 1.1089,
@@ -179,12 +256,19 @@ With the mirrored switch the int1 bench reads an output offset of +2.3, +2.0 and
   once, outside CI, with INT1's output load raised by 480 fF and its summing-node capacitance
   by 290 fF a side (that cut's extracted wiring, lumped to ground): INT1's worst differential
   phase margin fell to 69.4 deg and its common-mode one to 50.5 deg (ff_hot, -40 C; limits
-  55 and 45 deg), and to 70.1 and 54.6 deg at ss_cold, -40 C. The loads are now 290 and
-  170 fF; that run was not repeated.
+  55 and 45 deg), and to 70.1 and 54.6 deg at ss_cold, -40 C. The loads are now 281 and
+  146 fF; that run was not repeated.
+- Right plates at most 30 fF each: not met (53 to 68 fF). Sharing one right plate a side
+  among the three branches (rp, drn, ern are at the same voltage in both phases, so are rn,
+  drp, erp) would need one strap a side and one pair of switches, but changes spice/int1.spice;
+  not done.
+- The dac bench on this extraction stops at tt and ss_cold on its first segment's settling
+  check (above); the whole-core configuration's dac rows are therefore not measured there on
+  this drawing.
 - A second row, or the OTA placed in the middle of the row beside the array, would shorten
   the output and summing-node tracks further; not done.
 - The top edge of the array has shorted units on the columns' nets, not vss units, and the
   devices outside the OTA pairs keep field poly dummies.
 - `signoff run signoff/ullscf.toml`, which simulates this extraction in every whole-core
-  bench, was not run on this layout; the whole-core figures in the README are from the first
-  cut.
+  bench, was not run on this layout (only its dac bench, above); the whole-core figures in the
+  README are from the first cut.

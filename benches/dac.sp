@@ -11,8 +11,11 @@ dac: trim DAC code steps at the filter output and INT1's summing-node common mod
 *   differential to read INT1's gain from its input;
 * - the phase lines carry the rest of the filter's switch gates as fixed capacitors.
 *
-* One transient runs nine segments: code 31 (start), code 32 with 10 mV in, then codes 32,
-* 16, 15, 0, 1, 62, 63, each 10 to 16 clocks as its jump needs, codes changing early in p1.
+* One transient runs nine segments: code 31 (start, 40 clocks), code 32 with 10 mV in, then
+* codes 32, 16, 15, 0, 1, 62, 63, each 10 to 16 clocks as its jump needs, codes changing early
+* in p1. The first segment starts from .ic with the summing nodes at 0.30 V; on a drawn int1
+* their common mode pumps up to 0.32 V through the right plates' wiring, and after 16 clocks that
+* tail still moved the output by 0.005 to 0.008 mV a clock, so the first segment runs 40.
 * The summing-node common mode settles more slowly than the difference (at tt it was 2 mV low
 * after 16 clocks and within 0.01 mV of its final value after 28), so code 32 is read in the
 * third segment, not the first.
@@ -57,26 +60,26 @@ Cl7 p2b 0 0.27p
 Cl8 p2eb 0 0.27p
 xbias vdd 0 ibias vbp vcasp vcasn vbn vbcm bias
 
-* INPUT: 0.55 V, 200 ohm a side; 10 mV differential from clock 16 to 28
-Vinp inps 0 pwl(0 0.55 651n 0.55 651.2n 0.555 1131n 0.555 1131.2n 0.55)
-Vinn inns 0 pwl(0 0.55 651n 0.55 651.2n 0.545 1131n 0.545 1131.2n 0.55)
+* INPUT: 0.55 V, 200 ohm a side; 10 mV differential from clock 40 to 52
+Vinp inps 0 pwl(0 0.55 1611n 0.55 1611.2n 0.555 2091n 0.555 2091.2n 0.55)
+Vinn inns 0 pwl(0 0.55 1611n 0.55 1611.2n 0.545 2091n 0.545 2091.2n 0.55)
 Rinp inps inp 200
 Rinn inns inn 200
 
 * TRIM CODE THROUGH KIT BUFFERS
-* from clock 0: 31, 16: 32 (with 10 mV in), 28: 32, 40: 16, 54: 15, 64: 0, 78: 1, 88: 62, 104: 63;
+* from clock 0: 31, 40: 32 (with 10 mV in), 52: 32, 64: 16, 78: 15, 88: 0, 102: 1, 112: 62, 128: 63;
 * clock n rises at 10 + 40n ns
-Vb0 b0 0 pwl(0 {vdd} 651n {vdd} 651.2n 0 2171n 0 2171.2n {vdd} 2571n {vdd} 2571.2n 0 3131n 0
-+ 3131.2n {vdd} 3531n {vdd} 3531.2n 0 4171n 0 4171.2n {vdd})
-Vb1 b1 0 pwl(0 {vdd} 651n {vdd} 651.2n 0 2171n 0 2171.2n {vdd} 2571n {vdd} 2571.2n 0 3531n 0
-+ 3531.2n {vdd})
-Vb2 b2 0 pwl(0 {vdd} 651n {vdd} 651.2n 0 2171n 0 2171.2n {vdd} 2571n {vdd} 2571.2n 0 3531n 0
-+ 3531.2n {vdd})
-Vb3 b3 0 pwl(0 {vdd} 651n {vdd} 651.2n 0 2171n 0 2171.2n {vdd} 2571n {vdd} 2571.2n 0 3531n 0
-+ 3531.2n {vdd})
-Vb4 b4 0 pwl(0 {vdd} 651n {vdd} 651.2n 0 1611n 0 1611.2n {vdd} 2171n {vdd} 2171.2n 0 3531n 0
-+ 3531.2n {vdd})
-Vb5 b5 0 pwl(0 0 651n 0 651.2n {vdd} 1611n {vdd} 1611.2n 0 3531n 0 3531.2n {vdd})
+Vb0 b0 0 pwl(0 {vdd} 1611n {vdd} 1611.2n 0 3131n 0 3131.2n {vdd} 3531n {vdd} 3531.2n 0 4091n 0
++ 4091.2n {vdd} 4491n {vdd} 4491.2n 0 5131n 0 5131.2n {vdd})
+Vb1 b1 0 pwl(0 {vdd} 1611n {vdd} 1611.2n 0 3131n 0 3131.2n {vdd} 3531n {vdd} 3531.2n 0 4491n 0
++ 4491.2n {vdd})
+Vb2 b2 0 pwl(0 {vdd} 1611n {vdd} 1611.2n 0 3131n 0 3131.2n {vdd} 3531n {vdd} 3531.2n 0 4491n 0
++ 4491.2n {vdd})
+Vb3 b3 0 pwl(0 {vdd} 1611n {vdd} 1611.2n 0 3131n 0 3131.2n {vdd} 3531n {vdd} 3531.2n 0 4491n 0
++ 4491.2n {vdd})
+Vb4 b4 0 pwl(0 {vdd} 1611n {vdd} 1611.2n 0 2571n 0 2571.2n {vdd} 3131n {vdd} 3131.2n 0 4491n 0
++ 4491.2n {vdd})
+Vb5 b5 0 pwl(0 0 1611n 0 1611.2n {vdd} 2571n {vdd} 2571.2n 0 4491n 0 4491.2n {vdd})
 xbt0 t0 b0 vdd 0 sg13g2_buf_1
 xbt1 t1 b1 vdd 0 sg13g2_buf_1
 xbt2 t2 b2 vdd 0 sg13g2_buf_1
@@ -116,7 +119,7 @@ Vkin kin_hand 0 {cin1/(cd1+c21)}
 * reltol 2e-4 (the whole-core decks run at 1e-3). 1e-3 here took 2.5 min at tt against 4 and moved the steps
 * by under 0.0005 mV, but stopped with "timestep too small" at ibias in one mismatch sample of six.
 .options reltol=2e-4
-.tran 0.5n 4570n uic
+.tran 0.5n 5530n uic
 .save v(v1p) v(v1n) v(s1p) v(s1n) v(kin_hand) v(vcmo) v(p1b) v(p2b) v(xdac.x) v(xdac.y)
 
 .control
@@ -127,7 +130,7 @@ let dv = v(v1p) - v(v1n)
 let cm = 0.5*(v(s1p) + v(s1n))
 
 * READ EACH SEGMENT: output late in p1 of its last two clocks, summing-node cm over its last clock
-compose last values 15 27 39 53 63 77 87 103 113
+compose last values 39 51 63 77 87 101 111 127 137
 let vend = 0*last
 let vbefore = 0*last
 let cmend = 0*last
@@ -216,10 +219,10 @@ let g1 = abs(v(p1b) - v(xdac.x))
 let g2 = abs(v(p2b) - v(xdac.y))
 let g3 = abs(v(p1b) - v(vcmo))
 let g4 = abs(v(p2b) - v(vcmo))
-meas tran gp1 max g1 from=50n to=4570n
-meas tran gp2 max g2 from=50n to=4570n
-meas tran gp3 max g3 from=50n to=4570n
-meas tran gp4 max g4 from=50n to=4570n
+meas tran gp1 max g1 from=50n to=5530n
+meas tran gp2 max g2 from=50n to=5530n
+meas tran gp3 max g3 from=50n to=5530n
+meas tran gp4 max g4 from=50n to=5530n
 echo "info: peak gate voltage of xox $&gp1 V (x), $&gp3 V (vcmo); of xoy $&gp2 V (y), $&gp4 V (vcmo)"
 .endc
 .end

@@ -32,57 +32,67 @@ its C-only extraction in every whole-core bench, SPICE levels above), at the spe
 (1.2 V, 27 C), ss_cold (ss, 1.08 V, -40 C, wcs passives) and ff_hot (ff, 1.32 V, 85 C, bcs
 passives). Short benches also run each corner at -40 and 85 C; their column gives the worst.
 "CI" is `signoff run signoff/ullscf.toml` in a clean-clone run of .ci/run (empty HOME) on
-commit e8a7f9f, started 21:43 on 2026-12-24 (63.8 minutes on 8 cores; every whole-core deck at
+commit 15b3d2c, started 01:52 on 2026-12-25 (59.5 minutes on 8 cores; every whole-core deck at
 reltol 1e-3; tone and stopband from the ladder's steady state). Later commits changed only
-documents and signoff/pending.
+documents, the plots and signoff/pending's wording.
 
 | row (figure) | limit | tt | ss_cold | ff_hot | bench, netlist, run |
 |---|---|---|---|---|---|
-| passband gain (tone.gain_db) | -6.5 to -5.5 dB | -6.126 | -6.152 | -6.111 | tone, extracted int1, CI; quantised ladder -6.08 |
-| THD, 0.8 Vppd, 200 kHz, two periods (tone.thd_db) | <= -50 dBc | -79.4 | -82.3 | -88.9 | tone, CI |
-| gain of the tone's two periods apart (tone.period_shift_db, project row) | <= 0.035 dB | 0.0003 | 0.0001 | 0.0001 | tone, CI |
-| analog power (tone.power_mw) | <= 13 mW at tt | 7.86 | (3.81) | (12.68) | tone, CI |
+| passband gain (tone.gain_db) | -6.5 to -5.5 dB | -6.132 | -6.159 | -6.115 | tone, extracted int1, CI; quantised ladder -6.08 |
+| THD, 0.8 Vppd, 200 kHz, two periods (tone.thd_db) | <= -50 dBc | -88.1 | -88.6 | -78.8 | tone, CI |
+| gain of the tone's two periods apart (tone.period_shift_db, project row) | <= 0.035 dB | 0.0000 | 0.0001 | 0.0002 | tone, CI |
+| analog power (tone.power_mw) | <= 13 mW at tt | 7.87 | (3.81) | (12.69) | tone, CI |
 | droop at 1.25 MHz (stopband.droop_db) | <= 1 dB | 0.22 | 0.25 | 0.22 | stopband, extracted int1, CI |
-| rejection at 2.125 MHz (stopband.rej_2125k_db) | >= 40 dB | 58.3 | 58.2 | 58.5 | stopband, CI; quantised ladder 59.1 |
-| rejection at 3 MHz (stopband.rej_3m_db) | >= 40 dB | 70.1 | 69.9 | 70.2 | stopband, CI; quantised ladder 71.4 |
-| stopband windows from 4 and 5 us (stopband.window_shift_db, project row) | <= 0.2 dB | 0.042 | 0.027 | 0.024 | stopband, CI |
-| output step after decision 2 (top.step2_mv) | 7.5 to 12.5 mV | 10.40 | 10.33 | 10.46 | top, CI |
+| rejection at 2.125 MHz (stopband.rej_2125k_db) | >= 40 dB | 58.4 | 58.2 | 58.5 | stopband, CI; quantised ladder 59.1 |
+| rejection at 3 MHz (stopband.rej_3m_db) | >= 40 dB | 70.1 | 70.0 | 70.3 | stopband, CI; quantised ladder 71.4 |
+| stopband windows from 4 and 5 us (stopband.window_shift_db, project row) | <= 0.2 dB | 0.019 | 0.038 | 0.032 | stopband, CI |
+| model less transistors, rejection at 2.125 MHz (stopband.rej_agree_db) | <= 1.5 dB | 0.60 | 0.71 | 0.49 | stopband: transistors (extracted int1) and the model at the same corner, CI |
+| output step after decision 2 (top.step2_mv) | 7.5 to 12.5 mV | 10.44 | 10.36 | 10.51 | top, CI |
 | early comparator strobes (top.early_strobes, project row) | 0 | 0 | 0 | 0 | top, CI |
 | common-mode start-up (startup.cm_settle_us) | <= 5 us | 0.13 | 0.09 | 0.13 | startup, CI |
 | switch settling (switch.settle_pct) | <= 0.1 % | 0.034 | 0.039 | 0.029 | switch, schematic, CI |
 | switch oxide (switch.vgs_peak_v, project row) | <= 1.55 V | 1.40 | 1.30 | 1.51 | as above |
 | OTA open-loop phase margin, -40 and 85 C (ota.ota_pm_deg, project row) | >= 55 deg | 61.1 | 61.3 | 58.0 | ota, schematic, CI; the Miller fault's row |
-| differential phase margin (stb.pm_diff_deg) | >= 55 deg | 81.7 | 81.3 | 80.9 | stb, schematic, CI |
-| common-mode phase margin (stb.pm_cm_deg) | >= 45 deg | 60.8 | 61.7 | 58.1 | stb, CI |
-| stb summing nodes from 0.30 V (stb.op_sum_dev_mv, project row) | <= 20 mV | 11.2 | 9.5 | 16.3 | stb, CI |
-| stb outputs from 0.55 V (stb.op_out_dev_mv, project row) | <= 10 mV | 4.4 | 6.3 | 6.4 | stb, CI |
-| stb held point against its transient (stb.op_tran_diff_mv, project row) | <= 2 mV | 3.92 (missed) | 4.46 (missed) | 3.26 (missed) | stb, CI; on signoff/pending (review X6) |
+| differential phase margin (stb.pm_diff_deg) | >= 55 deg | 81.8 | 81.3 | 80.9 | stb, schematic, CI |
+| common-mode phase margin (stb.pm_cm_deg) | >= 45 deg | 60.7 | 61.7 | 58.1 | stb, CI |
+| stb summing nodes from 0.30 V (stb.op_sum_dev_mv, project row) | <= 20 mV | 21.8 (missed) | 23.0 (missed) | 22.9 (missed) | stb, CI; right plates of INT2 to INT5 at 10 fF; on signoff/pending |
+| stb outputs from 0.55 V (stb.op_out_dev_mv, project row) | <= 10 mV | 4.4 | 6.8 | 6.3 | stb, CI |
+| stb held point against its transient (stb.op_tran_diff_mv, project row) | <= 2 mV | 4.00 (missed) | 4.59 (missed) | 3.21 (missed) | stb, CI; on signoff/pending (review X6) |
 | comparator polarity, early strobes (comp, project rows) | 0, 0 | 0, 0 | 0, 0 | 0, 0 | comp, schematic, CI |
-| comparator threshold, 30 samples (compos.comp_offset_mv, project row) | <= 10 mV | | 5.31 | (5.06) | compos, schematic, CI, seeds 1 to 30 |
-| swap residual, 30 samples (compos.swap_residual_mv, project row) | <= 1.25 mV | | 1.06 | 0.81 | compos, CI; margin on signoff/pending |
-| OTA input offset, 30 samples (otaos.ota_abs_offset_mv, project row) | <= 6 mV | | 5.59 | | otaos, CI; 300 samples outside CI: sigma 2.12 mV |
-| trim DAC step (dac.step_min_mv, dac.step_max_mv, project rows) | 1.25 to 1.40 mV | 1.290 to 1.294 | 1.282 to 1.290 | 1.295 to 1.300 | dac, extracted int1, CI |
-| INT1 summing-node cm, codes 0 and 63 (dac.cm_shift_mv, project row) | <= 5 mV | 1.20 | 1.17 | 1.18 | as above |
-| INT1 DC gain (int1.int1_dc_gain, signoff/int1.toml) | 1.0931 to 1.1377 | 1.1114 | 1.1123 | 1.1101 | int1, extracted, CI: SIGNOFF PASS |
+| comparator threshold, 30 samples (compos.comp_offset_mv, project row) | <= 10 mV | | 5.19 | | compos, schematic, CI, seeds 1 to 30 |
+| swap residual, 30 samples (compos.swap_residual_mv, project row) | <= 1.25 mV | | 0.38 | 0.50 | compos, CI (see below) |
+| OTA input offset, 30 samples (otaos.ota_abs_offset_mv, project row) | <= 6 mV | | 3.00 | | otaos, CI; 300 samples outside CI: sigma 2.12 mV |
+| trim DAC step (dac.step_min_mv, dac.step_max_mv, project rows) | 1.25 to 1.40 mV | 1.296 to 1.302 | 1.291 to 1.297 | 1.301 to 1.309 | dac, extracted int1, CI |
+| INT1 summing-node cm, codes 0 and 63 (dac.cm_shift_mv, project row) | <= 5 mV | 0.42 | 0.40 | 0.33 | as above |
+| INT1 summing-node cm from 0.30 V (dac.cm_abs_mv, project row) | <= 20 mV | 21.7 (missed) | 18.2 | 22.8 (missed) | as above; on signoff/pending (review D8) |
+| INT1 DC gain (int1.int1_dc_gain, signoff/int1.toml) | 1.0931 to 1.1377 | 1.1106 | 1.1115 | 1.1092 | int1, extracted, CI: SIGNOFF PASS |
 | calibration logic bench (logic.failures) | 0 failures | 0 | | | logic (Icarus, behavioural filter output and comparator, 27 cases, codes checked exactly), CI |
 | outputs unknown after reset (logic.reset_unknown) | 0 | 0 | | | logic (Icarus), CI |
 | ullscf_cal setup and hold slack, slow and fast, 5 % derate (flow.setup_slack_ns, flow.hold_slack_ns) | >= 0 ns | 7.512, 0.090 | | | flow (ORFS ihp-sg13g2, routed, extracted parasitics), CI |
 | routing violations (flow.drc_violations) | 0 | 0 | | | flow, CI |
-| output noise, 0 to 1.25 MHz, an estimate (noise.out_uvrms) | reported | 341.4 | 279.0 | 402.5 | noise (.noise of the charge through each island's branches plus kT/C, schematic, INT1 from its cells), runs by hand with -j 1 (the CI's figures were 488.7, 374.6 and 657.6 with the former measure); doc/notes/noise-estimate.md |
+| output noise, 0 to 1.25 MHz, an estimate (noise.out_uvrms) | reported | 340.1 | 278.1 | 401.2 | noise (.noise of the charge through each island's branches plus kT/C, schematic, INT1 from its cells), CI; doc/notes/noise-estimate.md |
 | offset after calibration (model.offset_after_mv) | <= 4 mV | 0.0003 | 0.0002 | 0.0002 | model (block runs at the corner), CI |
 | offset after calibration, 30 samples (model.offset_after_mv) | <= 4 mV | | 1.318 | | model, CI, seeds 1 to 30; 0.047 to 1.318 |
 | offset before trim, 30 samples (model.offset_before_mv) | reported | | -6.59 to 8.87 | | model, CI |
 | cycles from en to cal_done (model.cal_cycles) | <= 1600 | 1317 | 1317 | 1317 | model with rtl/ullscf_cal.sv, CI |
 | model THD (model.thd_db, stretch) | <= -60 dBc | -115.5 | -118.7 | -105.0 | model, CI: the OTAs' DC curves only |
-| model less transistors, rejection at 2.125 MHz (stopband.rej_agree_db) | <= 1.5 dB | 0.66 | | | stopband (transistors, extracted int1) and model at the same corner, CI |
 
-Against the CI of 2e00dae (cold start, THD over one period from 7 us), gain and rejection moved
-by at most 0.06 dB. THD, now over two periods from 1 us, reads 6.8 dB higher at tt, 2.3 dB
-higher at ss_cold and 2.6 dB lower at ff_hot, 29 dB or more inside its row. Harmonics at -80 dBc
+Every planted fault was caught in that CI: the Miller cut on ota_phase_margin, the crossed DAC
+references on offset_after_cal_mc (aimed there because the corners carry no offset for a crossed
+DAC to leave, doc/notes/model-bench.md), search B unswapped on logic_bench, and the crossed input
+finger on lvs (signoff/int1.toml).
+
+Against the CI of e8a7f9f, int1 is redrawn (right-plate switches beside the array, right plates
+and summing nodes on straps over it, doc/notes/int1-layout.md) and the right plates of INT2 to
+INT5 carry 10 fF in place of 3 (doc/notes/int25-right-plate-estimate.md). Gain and rejection
+moved by at most 0.1 dB and THD by up to 9 dB, all far inside their rows. Harmonics at -80 dBc
 are 20 uV, near the 10 to 17 uV by which the sampled output moves with the simulator's
-tolerance (doc/notes/core-time-points.md), so THD below that level is not resolved. The other rows read as in that CI, since
-their benches and cells did not change. The stb bench builds INT1 from its cells, not from the
-extraction.
+tolerance (doc/notes/core-time-points.md), so THD below that level is not resolved. The redrawn
+leaf schematics write the same devices in another order, and the kit draws mismatch by instance
+in netlist order, so the seeded samples of compos and otaos are other draws than before: the
+swap residual reads 0.38 and 0.50 mV (1.06 and 0.81 before) and the OTA offset 3.00 mV (5.59
+before) over the same seeds. The stb and noise benches build INT1 from its cells, not from the
+extraction (int1_extracted_core on signoff/pending).
 
 Power at ss_cold and ff_hot is printed by the same bench; its row holds at tt only. The OTA on
 its own (benches/ota.sp, 2 pF a side, open loop; the margin is 180 deg plus the phase at the
@@ -106,18 +116,20 @@ over its 1.6 mA, which the plan sets at tt. The comparator resolves a 2 mV input
 tt and 1.0 ns at ss_cold (comp bench).
 
 INT1 is drawn (layout/int1.tcl, doc/notes/int1-layout.md), and `signoff/ullscf.toml` now
-simulates its C-only extraction in every bench that holds it. `signoff run signoff/int1.toml` (SIGNOFF PASS in the CI run of e8a7f9f, where its bench runs took 24.9 minutes beside the other configuration; alone it took 10.9 min on two cores of a
-shared machine; CPU-minutes not taken for this run) gives:
+simulates its C-only extraction in every bench that holds it. `signoff run signoff/int1.toml` (SIGNOFF PASS in the CI run of 15b3d2c beside the other
+configuration; alone it took 13.3 minutes on the redrawn int1) gives:
 
 | row (figure) | limit | tt | ss_cold | ff_hot | bench, netlist |
 |---|---|---|---|---|---|
-| INT1 DC gain (int1.dc_gain, project row) | 1.0931 to 1.1377 | 1.1114 | 1.1123 | 1.1101 | int1, extracted int1, CI of e8a7f9f (the same figures as in those of 2e00dae and d39238e) |
+| INT1 DC gain (int1.dc_gain, project row) | 1.0931 to 1.1377 | 1.1106 | 1.1115 | 1.1092 | int1, extracted int1 (redrawn), CI of 15b3d2c |
 | DRC, kit's KLayout deck | 0 errors | 0 | | | layout/int1.tcl |
 | LVS, Magic and netgen | match | match | | | layout/int1.tcl |
 
 The row's centre is cin1/cd1 = 29/26 = 1.1154 from the ladder table; the output offset in
-the same runs is +2.0 to +2.5 mV. The extracted wiring is 172 fF on each summing node and 286
-to 288 fF on each output (doc/notes/int1-layout.md). The planted crossed input-pair finger
+the same runs is -0.84 to -1.07 mV (+2.0 to +2.5 mV on the first drawing). The redrawn int1
+(485 x 141 um) has 53 to 68 fF on each right plate (96 to 124 before), 145 to 146 fF on each
+summing node (172 before) and 279 to 281 fF on each output (doc/notes/int1-layout.md, figures
+from the helper runs named there). The planted crossed input-pair finger
 (tests/faults/int1_crossed_finger.patch) fails lvs.
 
 ![int1 layout](doc/int1_layout.png)
@@ -142,8 +154,8 @@ make check    # the tests, signoff run on every configuration, and signoff/pendi
 
 `make` installs the Python packages, writes the netlists, the logic and int1's layout, then prints the tone bench's gain, THD and power after about 20 to 45 minutes on one thread
 (the 12.04 us record of the same deck took 18 minutes at tt by hand with four other runs on the
-machine; the 11.04 us record took 44.5 minutes at tt in the clean-clone CI of e8a7f9f, nine
-runs sharing eight cores with time stolen by the host); its
+machine; the 11.04 us record took 25.2 minutes at tt in the clean-clone CI of 15b3d2c, nine runs
+sharing eight cores); its
 deck, log and figures are left in `build/signoff/ullscf.sim.tone/`. `make check` is what CI runs (`.ci/run`).
 
 ## Blocks
@@ -265,42 +277,36 @@ submission's CI from ending in 120 minutes (doc/notes/stopband-source-stack.md);
 side now sums them.
 
 Every whole-core deck prints its accepted and rejected time points (`rusage all`, or `.options
-acct` in top). The clean-clone CI run of e8a7f9f (8 cores, `signoff run -j 9`, empty HOME) took
-63.8 minutes and 383 CPU-minutes (`/usr/bin/time -v bash .ci/run`: 22891 s user, 104 s system).
-The host was slow: with ten runs on its eight cores each ngspice run got about 52 % of a core
-(a hand run of the stopband deck, one thread, shared its first 40 minutes), and the kernel
-counts 13 % of all user time since boot as stolen. Its whole-core runs, one thread each (minutes
-from deck to log, with every core busy):
+acct` in top). The clean-clone CI run of 15b3d2c (8 cores, `signoff run -j 9`, empty HOME) took
+59.5 minutes and 372 CPU-minutes (`/usr/bin/time -v bash .ci/run`: 22213 s user, 98 s system);
+the host was quieter than in the CI of e8a7f9f (63.8 minutes, 383 CPU-minutes). Its whole-core
+runs, one thread each, ngspice's own analysis time (the stopband line: the command's transistor
+run, before its model part of about 45 s):
 
 | bench | record | points a clock tt / ss_cold / ff_hot (accepted) | tt | ss_cold | ff_hot |
 |---|---|---|---|---|---|
-| tone | 11.04 us, 276 clocks (was 12.04 us, 301) | 152 / 160 / 148 | 44.5 | 46.2 | 45.3 |
-| stopband | 11.1 us, 277.5 clocks (was 15.1 us, 377) | 151 / 158 / 146 | 45.0 | 46.6 | 44.7 |
-| top | 17.95 us, 449 clocks, with Icarus | 149 / 156 / 143 | 54.1 | 55.4 | 53.6 |
-| startup | 6 us, 150 clocks | 140 / 143 / 138 | 9.9 | 10.1 | 10.0 |
+| tone | 11.04 us, 276 clocks | 152 / 159 / 145 | 25.2 | 27.3 | 25.2 |
+| stopband | 11.1 us, 277.5 clocks | 150 / 156 / 144 | 25.4 | 26.7 | 25.4 |
+| top | 17.95 us, 449 clocks, with Icarus | 147 / 154 / 141 | 38.0 | 40.1 | 37.6 |
+| startup | 6 us, 150 clocks | 140 / 141 / 135 | 11.6 | 11.9 | 11.6 |
 
-Each run's CPU-minutes were not recorded; `ps` read 20.1 to 20.7 CPU-minutes on each tone and
-stopband run 39 minutes in (about 5 minutes before they ended) and 34.3 to 34.9 on each top run
-53 minutes in (about a minute before). Rejected points add about 30 % to the accepted ones. At tt the four whole-core runs took 171 500
-accepted points against about 190 000 with the former records (301 and 377 clocks at the 152 and
-151 points a clock of the CI of 2e00dae), 0.90 of them, all from the shorter tone and stopband
-records; the points a clock did not change. The Miller fault's six stb reruns (about
-18 minutes at the end of a CI) became six ota runs of seconds. Against the CI of 2e00dae (59.2
-minutes and 407 CPU-minutes on a faster host), the CPU-minutes fell by 6 % on a slower one.
-signoff starts its runs in the order of the rows, which the locked file sets: the tone and
-stopband runs and the first switch runs fill the pool first, and with one slot over the cores
-(`-j 9`) the three top runs start after the six short switch runs, about 5 minutes in; the short
-benches take the slots that tone and stopband leave. top, the longest run, ended last but for
-the short benches behind it.
+The points a clock are within 7 of those of the CI of e8a7f9f; the minutes are shorter on this host. The
+model adds 33 runs of its bench (three corners and 30 samples at ss_cold), each about 35 s of
+block runs on an idle core and 45 s in CI, and its model runs of a second or two; the stopband
+command runs the same block runs once more at each corner; the crossed-DAC fault reruns the 30
+samples. Together that is about 50 CPU-minutes. signoff starts its runs in the order of the
+rows, which the locked file sets: the tone and stopband runs and the first switch runs fill the
+pool first, and with one slot over the cores (`-j 9`) the three top runs start a few minutes in;
+top, the longest run, ended last but for the short benches and the faults behind it.
 
-Each run is over the 15 minutes aimed at, the CI is over the 45 minutes on 8 cores, and its
-383 CPU-minutes are over the 300 that would let it survive a host twice as slow: run_cost stays on
-signoff/pending with these figures (six attempts, doc/attempts/run_cost.md). Where the points
-go was measured (doc/notes/core-time-points.md): phasegen alone takes 137 of the 152 points a
+Each whole-core run is over the 15 minutes aimed at, the CI is over the 45 minutes on 8 cores,
+and its 372 CPU-minutes are over the 300 that would let it survive a host twice as slow:
+run_cost stays on signoff/pending (six attempts, doc/attempts/run_cost.md). Where the points go
+was measured (doc/notes/core-time-points.md): phasegen alone takes 137 of the 152 points a
 clock, half of them from the clock source's breakpoints, and neither realistic wire loads nor
 any tolerance setting tried cut them to 0.7 with the samples within a few uV.
 
-The dac bench (INT1 with the trim DAC, 114 clocks) takes about 4 minutes a corner. The stb
+The dac bench (INT1 with the trim DAC, 138 clocks) takes about 7 minutes a corner. The stb
 bench runs a 14-clock transient of its five networks and 24 AC sweeps, 5.5 to 6.5 CPU-minutes a
 corner. The planted Miller fault (tests/faults/ota_miller_cut.patch) runs the ota bench at
 every corner and temperature instead, in seconds, and fails ota_phase_margin at all six

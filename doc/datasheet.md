@@ -62,30 +62,31 @@ figure is from `signoff run signoff/ullscf.toml` in the clean-clone CI run named
 
 | characteristic (figure) | limit | min | typ | max | source |
 |---|---|---|---|---|---|
-| passband gain at 200 kHz (tone.gain_db) | -6.5 to -5.5 dB | -6.152 | -6.126 | -6.111 | tone, extracted |
-| droop at 1.25 MHz (stopband.droop_db) | <= 1 dB | 0.221 | 0.222 | 0.255 | stopband, extracted |
-| rejection at 2.125 MHz (stopband.rej_2125k_db) | >= 40 dB | 58.16 | 58.32 | 58.49 | stopband, extracted |
-| rejection at 3 MHz (stopband.rej_3m_db) | >= 40 dB | 69.9 | 70.1 | 70.2 | stopband, extracted |
-| THD, 0.8 Vppd, 200 kHz, two periods (tone.thd_db) | <= -50 dBc | -88.9 | -79.4 | -79.4 | tone, extracted |
+| passband gain at 200 kHz (tone.gain_db) | -6.5 to -5.5 dB | -6.159 | -6.132 | -6.115 | tone, extracted |
+| droop at 1.25 MHz (stopband.droop_db) | <= 1 dB | 0.217 | 0.217 | 0.246 | stopband, extracted |
+| rejection at 2.125 MHz (stopband.rej_2125k_db) | >= 40 dB | 58.24 | 58.39 | 58.53 | stopband, extracted |
+| rejection at 3 MHz (stopband.rej_3m_db) | >= 40 dB | 69.95 | 70.15 | 70.31 | stopband, extracted |
+| THD, 0.8 Vppd, 200 kHz, two periods (tone.thd_db) | <= -50 dBc | -88.6 | -88.1 | -78.8 | tone, extracted |
 | analog power at tt (tone.power_mw) | <= 13 mW | | 7.86 | | tone, extracted |
 | offset after calibration (model.offset_after_mv) | <= 4 mV | 0.0002 | 0.0003 | 0.0003 | model |
 | offset after calibration, 30 samples at ss_cold | <= 4 mV | 0.047 | | 1.318 | model |
 | offset before trim, 30 samples at ss_cold (model.offset_before_mv) | reported | -6.59 | | 8.87 | model |
 | cycles from en to cal_done (model.cal_cycles) | <= 1600 | 1317 | 1317 | 1317 | model (the RTL's fixed schedule) |
 | model THD (model.thd_db, stretch) | <= -60 dBc | -118.7 | -115.5 | -105.0 | model: the OTAs' DC curves only |
-| model less transistors, rejection at 2.125 MHz (stopband.rej_agree_db) | <= 1.5 dB | | 0.66 | | stopband and model |
-| output step after decision 2 (top.step2_mv) | 7.5 to 12.5 mV | 10.33 | 10.40 | 10.46 | top, extracted, with ullscf_cal in Icarus |
+| model less transistors, rejection at 2.125 MHz (stopband.rej_agree_db) | <= 1.5 dB | 0.49 | 0.60 | 0.71 | stopband and model |
+| output step after decision 2 (top.step2_mv) | 7.5 to 12.5 mV | 10.36 | 10.44 | 10.51 | top, extracted, with ullscf_cal in Icarus |
 | common-mode start-up (startup.cm_settle_us) | <= 5 us | 0.09 | 0.13 | 0.13 | startup, extracted |
 | switch settling (switch.settle_pct) | <= 0.1 % | 0.029 | 0.034 | 0.039 | switch, schematic |
 | switch oxide (switch.vgs_peak_v) | <= 1.55 V | 1.30 | 1.40 | 1.51 | switch, schematic |
-| differential phase margin (stb.pm_diff_deg) | >= 55 deg | 80.9 | 81.7 | 81.7 | stb, schematic |
-| common-mode phase margin (stb.pm_cm_deg) | >= 45 deg | 58.1 | 60.8 | 61.7 | stb, schematic |
+| differential phase margin (stb.pm_diff_deg) | >= 55 deg | 80.9 | 81.8 | 85.1 | stb, schematic |
+| common-mode phase margin (stb.pm_cm_deg) | >= 45 deg | 58.1 | 60.7 | 68.8 | stb, schematic |
 | OTA open-loop phase margin (ota.ota_pm_deg) | >= 55 deg | 58.0 | 61.1 | 61.3 | ota, schematic |
-| trim DAC step (dac.step_min_mv to step_max_mv) | 1.25 to 1.40 mV | 1.282 | 1.290 | 1.300 | dac, extracted int1 |
-| comparator threshold, 30 samples at ss_cold (compos.comp_offset_mv) | <= 10 mV | | | 5.31 | compos, schematic |
-| swap residual, 30 samples (compos.swap_residual_mv) | <= 1.25 mV | | | 1.06 | compos, schematic |
-| output noise 0 to 1.25 MHz, an estimate (noise.out_uvrms) | reported | 279.0 | 341.4 | 402.5 | noise, schematic, runs by hand (not from the CI run) |
-| dynamic range at 0.8 Vppd, from that estimate (noise.dr_db) | reported | 56.9 | 58.4 | 60.1 | noise, schematic, runs by hand (not from the CI run) |
+| trim DAC step (dac.step_min_mv to step_max_mv) | 1.25 to 1.40 mV | 1.291 | 1.296 | 1.309 | dac, extracted int1 |
+| INT1 summing-node cm from 0.30 V (dac.cm_abs_mv, project row) | <= 20 mV | 18.2 | 21.7 | 22.8 | dac, extracted int1: missed at tt and ff_hot |
+| comparator threshold, 30 samples at ss_cold (compos.comp_offset_mv) | <= 10 mV | | | 5.19 | compos, schematic |
+| swap residual, 30 samples at ss_cold and ff_hot (compos.swap_residual_mv) | <= 1.25 mV | | | 0.50 | compos, schematic |
+| output noise 0 to 1.25 MHz, an estimate (noise.out_uvrms) | reported | 278.1 | 340.1 | 401.2 | noise, schematic, INT1 from its cells |
+| dynamic range at 0.8 Vppd, from that estimate (noise.dr_db) | reported | 56.96 | 58.40 | 60.15 | noise, schematic, INT1 from its cells |
 | sequencer setup, hold slack, slow and fast, 5 % derate | >= 0 ns | | 7.512, 0.090 | | flow (ORFS ihp-sg13g2) |
 
 The droop, rejection and gain of the transistors sit within 0.9 dB of the quantised ladder
@@ -95,10 +96,10 @@ runs: at tt its gain reads -6.111 dB and its rejection at 2.125 MHz 58.99 dB.
 ![response](plots/response.png)
 
 The model's THD holds only the fall of the OTAs' gain with swing. The transistor THD, with the
-switches and the sampling in it, is 15 to 40 dB higher. Harmonics at -80 dBc are 20 uV, near the
+switches and the sampling in it, is 26 to 30 dB higher at each corner. Harmonics at -80 dBc are 20 uV, near the
 10 to 17 uV by which the sampled output moves with the simulator's tolerance, so the
 transistor THD below that level is not resolved. The spectrum below also shows the circuit's
-own departure from the ladder ringing down near 1.25 MHz at -83 dBc.
+own departure from the ladder ringing down near 1.25 MHz at -91 dBc.
 
 ![spectrum](plots/spectrum.png)
 
@@ -132,9 +133,10 @@ simulated; flicker noise continued there as 1/f to 1 Hz would add about 12 % at 
 
 ## Layout
 
-int1 (OTA, CMFB, switches, short mux and capacitor array) is drawn by layout/int1.tcl: 468.8
-by 145.1 um, 0.068 mm^2 (build/layout/int1.gds from `make layout`). The input pair is a
-common-centroid cross-coupled quad, the mirrors interdigitated, the capacitor array in common
+int1 (OTA, CMFB, switches, short mux and capacitor array) is drawn by layout/int1.tcl: 485 by
+141 um, 0.068 mm^2 (int1.area_um2 = 68137 in the CI run). The right-plate switches stand in a band
+beside the capacitor array, with the right plates and summing nodes on straps over it. The input
+pair is a common-centroid cross-coupled quad, the mirrors interdigitated, the capacitor array in common
 centroid with a dummy ring. DRC (the kit's KLayout deck) is clean and LVS (Magic and netgen)
 matches (signoff/int1.toml, SIGNOFF PASS). The other blocks are schematic with estimated wire
 loads.
@@ -145,11 +147,14 @@ loads.
 
 signoff/pending lists each item with its figures. In short:
 - Run cost: the CI takes longer and more CPU-minutes than the plan's budget.
-- stb_op_agreement: stb's held operating point lies 2.5 to 4.5 mV from its transient, against a
+- stb_op_agreement: stb's held operating point lies 2.5 to 4.6 mV from its transient, against a
   2 mV project row.
-- int1's drawn summing nodes sit 28 to 44 mV above 0.30 V on the extraction (review D8); the
-  redraw and its row are not done, and stb and noise do not yet place the extraction (stb's
+- int1's drawn summing nodes sit 18 to 23 mV above 0.30 V on the redrawn extraction (28 to
+  44 mV on the first drawing, review D8), against 20 mV (row dac_summing_cm), and its right
+  plates carry 53 to 68 fF against 30; stb and noise do not yet place the extraction (stb's
   loop probes sit inside int1; doc/notes/stb-real-loop.md, doc/notes/noise-estimate.md).
+- stb_op_inputs: with the right plates of INT2 to INT5 at the plan's 10 fF, stb's summing nodes
+  sit 21.8 to 23.0 mV from 0.30 V, against 20 mV.
 - The comparator's swap residual has little margin at some crossings, the DAC's step spread
   over mismatch has no row yet, int1's bootstrap nodes run in its shared wiring channel, and the
   whole-core benches were not run at the corner crossings.
@@ -157,4 +162,5 @@ signoff/pending lists each item with its figures. In short:
   D14).
 
 The plots are generated by tools/plots.py from the CI run's folders; the figures above name
-their bench. Figures: clean-clone CI run of this revision (see the README's Results).
+their bench. Figures: the clean-clone CI run of commit 15b3d2c (README, Results); later commits
+changed only documents.

@@ -17,3 +17,9 @@ runs of attempt 3 had not ended. Attempt 4 is the answer to that; the row stays 
 a run takes more than 15 minutes. After attempt 6 top (449 clocks at about 149 points a clock)
 is the longest run; its record is set by the calibration's timing (W0 = 150, W = 96 cycles),
 so what is left is the points a clock, which phasegen sets (attempt 5).
+
+## Record: the clean-clone CI of 15b3d2c (not an attempt)
+The model bench (33 runs) and the stopband command's model part were added, about 50
+CPU-minutes. The CI took 59.5 minutes and 372 CPU-minutes on a quieter host (tone 25.2 to 27.3
+min, stopband 25.4 to 26.7, top 37.6 to 40.1, startup 11.6 to 11.9 a run). Nothing in the runs
+was changed for their cost.

@@ -345,4 +345,16 @@ noise estimate's ladder transfer against the filter response and offset_gains, o
 an ideal integrator in ngspice, tests/cases/noise_branch.sp: 2kT Cs through the branch within
 10 % and the former Cf measure (Cs + Cp) / Cs times high for an amplifier noise, a band of noise
 at 100 kHz, at fs - 100 kHz and at 3 MHz through the ladder where it lands, the trim DAC's 190
-units, the kit resistors' 4kTR, bad or missing spectra that must fail).
+units, the kit resistors' 4kTR, bad or missing spectra that must fail),
+`tests/test_model_bench.py` (the model with ideal amplifiers against the ladder table at
+200 kHz, 1.25, 2.125 and 3 MHz within 0.05 dB; its low-frequency gain with 80 and 40 dB
+amplifiers against the DC charge balance within 0.01 dB; INT1's and INT5's offsets against the
+ladder's offset gain and the charge balance, with their signs; a calibration with output offsets
+and comparator offsets of both signs trimmed to under an LSB, a threshold the swap does not cross
+left over, a comparator of one sign in both states and a DAC of the wrong sign that must spoil it;
+a model that does not settle, which must stop; the OTA curve fit, the DAC's bit weights rising
+and falling in both orders, the comparator's signs, garbled, short or latched sweeps and a
+missing code that must fail; the stopband deck written out from its includes) and
+`tests/test_plots.py` (the transistor points of the response plot, a missing run or row that
+must fail). The logic's own cases are in tests/logic/cal_bench.sv (27 cases, each code checked
+against the bench's own two successive approximations, ties in either search and odd sums).

@@ -14,7 +14,7 @@ sign s of the swap state. The real rtl/ullscf_cal.sv runs the calibration.
 
 The model leaves out the switches' own nonlinearity and charge injection, the summing nodes'
 parasitic capacitance, incomplete settling within a phase, and noise. Its THD is therefore the
-OTAs' DC curves alone (-115 to -119 dBc) and says nothing about the transistor THD (-79 to
+OTAs' DC curves alone (-105 to -119 dBc) and says nothing about the transistor THD (-79 to
 -89 dBc).
 
 ## Block runs
@@ -61,7 +61,14 @@ differed by 0.3 to 5.8 % of an LSB over the 30 samples at ss_cold.
   to the ladder's offset gain and the charge balance.
 - At ss_cold the model's output moved from -20.98 to -10.40 mV between decisions 2 and 3, a
   step of 10.58 mV against the transistors' 10.33 mV (top.step2_mv in the CI of e8a7f9f).
-- The model's passband gain at tt is -6.111 dB against the transistors' -6.126 dB.
+- The model's passband gain at tt is -6.111 dB against the transistors' -6.132 dB, and its
+  rejection at 2.125 MHz is 0.49 to 0.71 dB above theirs (stopband.rej_agree_db, CI of 15b3d2c).
+- The OTA offsets over the 30 samples at ss_cold spread with sigma 1.5 to 2.3 mV, against
+  2.12 mV from otaos' 300 samples; the comparator's thresholds with sigma 2.3 to 2.4 mV.
+
+The DAC deck loads the phase generator with comp.sp's fixed capacitors, not with the filter's
+own switch gates, and the sign deck takes p1e from a kit buffer; the charge a clock and the
+decision's sign do not depend on the edges' speed, but the timing is not the core's.
 - The DAC's LSB reads 1.07 fC at tt and 1.13 to 1.23 fC at ss_cold (wcs capacitors), against
   1.02 fC from the plan's 1.25 mV step.
 

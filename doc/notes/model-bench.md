@@ -78,9 +78,10 @@ that output with the offset in it. The printed table is not used by any bench.
 
 ## The crossed-DAC fault
 
-With vcmo and vcmi crossed on the DAC every weight changes sign. Search A then runs to 63 and
-search B to 0, and their mean is 32, so the output keeps its offset before trim. At the corners
-without mismatch that offset is near zero (0.001 mV at tt), and offset_after_cal passes with the
-fault in place. The fault is therefore aimed at offset_after_cal_mc, where the offset before trim
-spans -6.6 to 8.9 mV over the 30 samples. The sequencer has no check that both searches ended at
+With vcmo and vcmi crossed on the DAC every weight changes sign, and each search runs away from
+the code that would cancel the offset. At zero offset search A runs to 63 and search B to 0, and
+their mean is 32. At the corners without mismatch the offset is near zero (0.001 mV at tt), and
+offset_after_cal passes with the fault in place. The fault is therefore aimed at
+offset_after_cal_mc, where the offset before trim spans -6.6 to 8.9 mV over the 30 samples: in
+the clean-clone CI of 15b3d2c the fault left 20 of them over 4 mV, up to 47 mV. The sequencer has no check that both searches ended at
 opposite rails, so a crossed DAC is not flagged on silicon either (review D14).

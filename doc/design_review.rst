@@ -432,3 +432,9 @@ that answers it. A row whose answer is not built yet says so and stands on signo
      - low (the printed table only)
      - not mended; the model's offset is tested against the charge balance
      - tests/test_model_bench.py (test_int5_offset_reaches_the_output_by_the_charge_balance)
+   * - S1
+     - vcmo and vcmi carry a DC current; driven from a divider, vcmo sags by that current times
+       its resistance
+     - medium
+     - datasheet Operating conditions: each driven through 50 ohm, as in every bench using them
+     - datasheet only

@@ -47,6 +47,7 @@ names.
 | clock | | 25 MHz, 48 to 52 % duty | |
 | input, differential | | | 0.8 Vppd |
 | output load (benches) | | 0.5 pF a side, sampled in p1 | |
+| vcmo, vcmi source (benches) | | 0.55 V and 0.3 V, each driven through 50 ohm; both pins carry a DC current, so a resistor divider will not hold them | |
 | ibias | | 20 uA | |
 
 The corners are tt (1.2 V, 27 C), ss_cold (ss, 1.08 V, -40 C, wcs passives) and ff_hot (ff,

@@ -10,7 +10,7 @@ the specification's part "int1 drawn"), X1 and X2 in the crossing and mismatch r
 in the whole-core runs and the CI's schedule, G1 in the logic testbench. D8 to D13 come from the
 review of the drawn INT1, the logic, the flow and the noise estimate; D10 and D13 are answered
 here, D11 with the model, D9 with the noise bench's branch charge, D12 in part (one
-networks file); D8 and the rest of D12 are not yet. X8 to X10 were found while answering D13. D14, M1 and
+networks file); D8 and the rest of D12 are not yet. X8 to X10 were found while answering D13, X11 in a clean-clone CI on another host. D14, M1 and
 M2 were found while building the model and its bench. Each row
 gives the failing case, its severity, what the design does about it, and the bench, test or run
 that answers it. A row whose answer is not built yet says so and stands on signoff/pending.
@@ -351,7 +351,7 @@ that answers it. A row whose answer is not built yet says so and stands on signo
        BLAS's last bits; the twin's table reads 83.5 and 74.3 dB of rejection and -6.29 dB of gain
      - high (test_generated_files_are_current fails there; make ladder changes the filter)
      - the higher zero goes to L2, the twin is tried only if that fails; the json is written to
-       ten digits (doc/notes/ladder-mirror-twin.md)
+       ten digits (doc/notes/ladder-mirror-twin.md); the fit is replaced by synthesis in X11
      - tests/test_ladder.py (test_prototype_puts_the_higher_zero_on_l2, the generated files
        compared within 1e-9)
    * - X10
@@ -432,6 +432,16 @@ that answers it. A row whose answer is not built yet says so and stands on signo
      - low (the printed table only)
      - not mended; the model's offset is tested against the charge balance
      - tests/test_model_bench.py (test_int5_offset_reaches_the_output_by_the_charge_balance)
+   * - X11
+     - On another host the regenerated ladder_table.json moved C1 by 3.3e-6 and failed the 1e-9
+       comparison: the least-squares fit stops anywhere along a valley 4e-6 wide, because at the
+       reflection zeros the response does not move with the elements to first order
+     - high (test_generated_files_are_current fails on a clean clone)
+     - Darlington synthesis in place of the fit, the double reflection zeros read from the
+       Feldtkeller product's coefficients; the quantised table is unchanged to the byte
+       (doc/notes/ladder-host-digits.md)
+     - tests/test_ladder.py (test_prototype_does_not_depend_on_the_host, with numpy on its
+       baseline paths and OpenBLAS's Prescott kernel; it fails on the old fit)
    * - S1
      - vcmo and vcmi carry a DC current; driven from a divider, vcmo sags by that current times
        its resistance

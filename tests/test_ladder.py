@@ -1,5 +1,6 @@
 import copy
 import json
+import os
 import subprocess
 import sys
 from pathlib import Path
@@ -134,6 +135,26 @@ def test_prototype_puts_the_higher_zero_on_l2(table):
     zero4 = (proto["L4"] * proto["C4"]) ** -0.5
     assert zero2 > zero4
     assert proto["C1"] > proto["C5"]
+
+
+# numpy's dispatched SIMD paths and OpenBLAS's kernel chosen as on another host: the
+# baseline x86-64-v2 paths and a Prescott kernel. A least-squares fit moved C1 and C5 by 1e-6
+# to 3e-6 between these (doc/notes/ladder-host-digits.md).
+OTHER_HOSTS = [{"NPY_DISABLE_CPU_FEATURES": "X86_V3 X86_V4 AVX512_ICL AVX512_SPR"},
+               {"OPENBLAS_CORETYPE": "Prescott"}]
+
+
+@pytest.mark.parametrize("env", OTHER_HOSTS, ids=["numpy-baseline", "openblas-prescott"])
+def test_prototype_does_not_depend_on_the_host(env):
+    code = ("import json, sys; sys.path.insert(0, sys.argv[1]); import ladder; "
+            "print(json.dumps(ladder.prototype(ladder.load_spec(sys.argv[2]))))")
+    args = [sys.executable, "-c", code, str(ROOT / "tools"), str(ROOT / "spice" / "ladder.toml")]
+    here = json.loads(subprocess.run(args, check=True, capture_output=True, text=True).stdout)
+    there = json.loads(subprocess.run(args, check=True, capture_output=True, text=True,
+                                      env={**os.environ, **env}).stdout)
+    assert here.keys() == there.keys() == {"C1", "L2", "C2", "C3", "L4", "C4", "C5"}
+    for key in here:
+        assert there[key] == pytest.approx(here[key], rel=1e-12), key
 
 
 @pytest.mark.parametrize("case", ["ladder_garbled.toml", "ladder_missing_key.toml",

@@ -15,7 +15,8 @@ import tomllib
 from pathlib import Path
 
 import numpy as np
-from scipy import optimize, signal
+from numpy.polynomial import Polynomial as Poly
+from scipy import signal
 
 ROOT = Path(__file__).resolve().parent.parent
 
@@ -102,39 +103,79 @@ def ladder_response(elements, s):
 
 
 def prototype(spec):
+    """Element values of the doubly terminated ladder (Rs = RL = 1), by Darlington synthesis.
+
+    S21 is the elliptic function, S21 = N/D. Feldtkeller's equation, F(s) F(-s) = D(s) D(-s)
+    - N(s) N(-s), gives the reflection polynomial; F = -s (s^2 + a) (s^2 + b) is read from the
+    three leading coefficients of that product in u = s^2, -u (u + a)^2 (u + b)^2, so the
+    double reflection zeros come out of sums and products, not out of a root finder. The
+    input admittance (D - F) / (D + F) (its s^5 terms cancel: a shunt C1 first) then gives
+    C1 by partial removal at the higher zero, the L2 C2 tank by its residue there, C3 and the
+    L4 C4 tank in the same way at the lower zero, and C5 beside the 1 ohm load. No step
+    fits or iterates: a least-squares fit of the response had let C1 and C5 wander by 3e-6
+    from host to host, because at the passband's reflection zeros the response does not move
+    to first order with the elements (doc/notes/ladder-host-digits.md).
+
+    With Rs = RL the ladder has a mirror twin (C1 and C5, L2 and L4 exchanged); taking the
+    higher zero first puts it on L2, the committed design.
+    """
     f = spec["filter"]
     wp = prewarped_edge(spec)
     z, p, k = signal.ellip(5, f["ripple_db"], f["stopband_db"], wp, analog=True, output="zpk")
     zeros = sorted({round(abs(x.imag), 12) for x in z})
     if len(zeros) != 2:
         raise SpecError("the elliptic prototype does not have two finite zero pairs")
+    za, zb = zeros[1], zeros[0]
+    s = Poly([0.0, 1.0])
+    d = Poly(np.real(np.poly(p))[::-1])
+    n = Poly(np.real(k * np.poly(z))[::-1])
+
+    def mirror(q):
+        return Poly(q.coef * (-1.0) ** np.arange(len(q.coef)))
+
+    g = (d * mirror(d) - n * mirror(n)).coef[::2]
+    g = np.pad(g, (0, 6 - len(g))) / -g[5]
+    a_plus_b = -g[4] / 2
+    ab = (-g[3] - a_plus_b ** 2) / 2
+    want = -np.array([0.0, ab * ab, 2 * ab * a_plus_b])
+    if not (a_plus_b > 0 and ab > 0 and np.allclose(g[:3], want, rtol=1e-9, atol=1e-12)):
+        raise SpecError("the elliptic prototype's reflection zeros are not two double pairs on "
+                        "the frequency axis")
+    refl = -s * (s ** 4 + a_plus_b * s ** 2 + ab)
+    num, den = d - refl, Poly((d + refl).coef[:5])
+
+    def value(expr, w):
+        v = complex(expr)
+        if abs(v.imag) > 1e-9 * abs(v.real) or not v.real > 0:
+            raise SpecError(f"the ladder synthesis gave a non-positive element at {w:.6g}")
+        return v.real
+
+    def divide(q, w):
+        quot, rem = divmod(q, s ** 2 + w * w)
+        if np.max(np.abs(rem.coef)) > 1e-9 * np.max(np.abs(q.coef)):
+            raise SpecError(f"the ladder synthesis left a remainder at the zero {w:.6g}")
+        return quot
+
+    def shunt_then_tank(num, den, w):
+        """Y = num/den: a shunt C, then a series tank resonant at w; the rest's Y."""
+        jw = 1j * w
+        c = value(num(jw) / den(jw) / jw, w)
+        rest = divide(num - c * s * den, w)
+        k2 = value(den(jw) / (jw * rest(jw)), w)
+        return c, k2, rest, divide(den - k2 * s * rest, w)
+
+    c1, k2, num, den = shunt_then_tank(num, den, za)
+    c3, k4, num, den = shunt_then_tank(num, den, zb)
+    if len(num.coef) != 2 or len(den.coef) != 1:
+        raise SpecError("the ladder synthesis did not end in a shunt C and the load")
+    c5, load = num.coef[1] / den.coef[0], num.coef[0] / den.coef[0]
+    el = (c1, k2 / za ** 2, 1 / k2, c3, k4 / zb ** 2, 1 / k4, c5)
     w = wp * np.concatenate([np.logspace(-2, 0.7, 400), np.linspace(0.5, 1.2, 200)])
-    target = 0.5 * np.abs(signal.freqs_zpk(z, p, k, w)[1])
-
-    # With Rs = RL the ladder has a mirror twin (C1 and C5, L2 and L4 exchanged) that fits as
-    # well, to rounding: the higher zero goes to L2, and the twin is tried only if that fails,
-    # so that the table does not depend on the host's last bits.
-    best = None
-    for za, zb in ((zeros[1], zeros[0]), (zeros[0], zeros[1])):
-        if best is not None and best[0] < 1e-6:
-            break
-        def elements(x):
-            c1, l2, c3, l4, c5 = np.exp(x)
-            return (c1, l2, 1 / (za * za * l2), c3, l4, 1 / (zb * zb * l4), c5)
-
-        def residual(x):
-            return 20 * np.log10(np.abs(ladder_response(elements(x), 1j * w)) / target)
-
-        for guess in ([1.0, 1.2, 1.7, 1.2, 1.0], [0.9, 1.0, 1.5, 1.0, 0.8],
-                      [1.2, 1.4, 2.0, 1.4, 1.2], [0.7, 0.8, 1.2, 0.8, 0.6]):
-            x0 = np.log(np.array(guess) / wp)
-            fit = optimize.least_squares(residual, x0, xtol=1e-14, ftol=1e-14, gtol=1e-14)
-            err = np.max(np.abs(fit.fun))
-            if best is None or err < best[0]:
-                best = (err, elements(fit.x))
-    if best[0] > 1e-4:
-        raise SpecError(f"no ladder fits the elliptic response (worst error {best[0]:.2g} dB)")
-    return dict(zip(["C1", "L2", "C2", "C3", "L4", "C4", "C5"], best[1]))
+    err = np.max(np.abs(ladder_response(el, 1j * w) - 0.5 * signal.freqs_zpk(z, p, k, w)[1]))
+    if not (abs(load - 1) < 1e-9 and c5 > 0 and err < 1e-9):
+        raise SpecError(f"the synthesised ladder does not give the elliptic response (load "
+                        f"{load:.6g} ohm, worst error {err:.2g})")
+    return dict(zip(["C1", "L2", "C2", "C3", "L4", "C4", "C5"], (float(x) for x in el)))
 
 
 # ---- INTEGRATORS ----

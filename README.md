@@ -216,8 +216,9 @@ Parameters: W0 = 150 cycles of settling after enable, W = 96 cycles before each 
 
 ## The ladder
 
-`tools/ladder.py` fits the doubly terminated RLC prototype (5th-order elliptic, 0.2 dB ripple,
-50 dB stopband, prewarped for the bilinear transform at 25 MHz) and writes its charge equations
+`tools/ladder.py` synthesises the doubly terminated RLC prototype by Darlington's method, with
+no fit (5th-order elliptic, 0.2 dB ripple, 50 dB stopband, prewarped for the bilinear transform
+at 25 MHz; doc/notes/ladder-host-digits.md) and writes its charge equations
 as LDI integrators: INT1, 3 and 5 transfer in p2, INT2 and 4 in p1, with the bilinear
 correction carried by the terminations and the bridging capacitors C2 + 1/(4 L2) and
 C4 + 1/(4 L4) (the bilinear-LDI ladder of Lee and Chang, "Switched-capacitor filters using

@@ -14,3 +14,6 @@ Fix: the higher zero goes to L2 (the committed design), and the twin is tried on
 assignment does not fit. The json table is written to ten digits, and the test compares it
 within 1e-9 and the SPICE table exactly. A test checks that the prototype puts the higher zero
 on L2. The committed capacitors did not change.
+
+The fit itself is gone: it left C1 and C5 uncertain to a few parts in 1e6 from host to host,
+and the prototype is now synthesised, the higher zero first (ladder-host-digits.md).

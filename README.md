@@ -33,8 +33,9 @@ its C-only extraction in every whole-core bench, SPICE levels above), at the spe
 passives). Short benches also run each corner at -40 and 85 C; their column gives the worst.
 "CI" is `signoff run signoff/ullscf.toml` in a clean-clone run of .ci/run (empty HOME) on
 commit 15b3d2c, started 01:52 on 2026-12-25 (59.5 minutes on 8 cores; every whole-core deck at
-reltol 1e-3; tone and stopband from the ladder's steady state). Later commits changed only
-documents, the plots and signoff/pending's wording.
+reltol 1e-3; tone and stopband from the ladder's steady state). Later commits changed
+documents, the plots, signoff/pending's wording and the way tools/ladder.py finds the prototype
+(no capacitor changed); the clean-clone CI run of 22569a6 printed the same figures.
 
 | row (figure) | limit | tt | ss_cold | ff_hot | bench, netlist, run |
 |---|---|---|---|---|---|
@@ -280,9 +281,12 @@ side now sums them.
 Every whole-core deck prints its accepted and rejected time points (`rusage all`, or `.options
 acct` in top). The clean-clone CI run of 15b3d2c (8 cores, `signoff run -j 9`, empty HOME) took
 59.5 minutes and 372 CPU-minutes (`/usr/bin/time -v bash .ci/run`: 22213 s user, 98 s system);
-the host was quieter than in the CI of e8a7f9f (63.8 minutes, 383 CPU-minutes). Its whole-core
-runs, one thread each, ngspice's own analysis time (the stopband line: the command's transistor
-run, before its model part of about 45 s):
+the host was quieter than in the CI of e8a7f9f (63.8 minutes, 383 CPU-minutes). The
+clean-clone CI of 22569a6, with the same runs, took 86.2 minutes and 561 CPU-minutes (33497 s
+user, 137 s system) on an 8-core AMD EPYC host: tone 33.0 to 34.3 min, stopband 32.5 to 35.3,
+top 51.8 to 56.9, startup 16.0 to 16.6 a run (ngspice's elapsed time; stopband's analysis time).
+The whole-core runs of the CI of 15b3d2c, one thread each, in ngspice's own analysis time (the
+stopband line: the command's transistor run, before its model part of about 45 s):
 
 | bench | record | points a clock tt / ss_cold / ff_hot (accepted) | tt | ss_cold | ff_hot |
 |---|---|---|---|---|---|

@@ -23,3 +23,11 @@ The model bench (33 runs) and the stopband command's model part were added, abou
 CPU-minutes. The CI took 59.5 minutes and 372 CPU-minutes on a quieter host (tone 25.2 to 27.3
 min, stopband 25.4 to 26.7, top 37.6 to 40.1, startup 11.6 to 11.9 a run). Nothing in the runs
 was changed for their cost.
+
+## Record: the clean-clone CI of 22569a6 (not an attempt)
+The same runs as the CI of 15b3d2c (the ladder's prototype is synthesised now; no capacitor and
+no deck changed). It took 86.2 minutes and 561 CPU-minutes (33497 s user, 137 s system,
+`/usr/bin/time -v sh .ci/run`, empty HOME) on an 8-core AMD EPYC host, 1.45 times the wall time
+of 15b3d2c's: tone 33.0 to 34.3 min, stopband 32.5 to 35.3, top 51.8 to 56.9, startup 16.0 to
+16.6 a run (ngspice's elapsed time; stopband's analysis time). At this pace the CI keeps 34 minutes of the
+120-minute limit.

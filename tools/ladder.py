@@ -147,7 +147,8 @@ def prototype(spec):
     def value(expr, w):
         v = complex(expr)
         if abs(v.imag) > 1e-9 * abs(v.real) or not v.real > 0:
-            raise SpecError(f"the ladder synthesis gave a non-positive element at {w:.6g}")
+            raise SpecError(f"the ladder synthesis gave an element not real and positive at "
+                            f"{w:.6g}")
         return v.real
 
     def divide(q, w):

@@ -10,10 +10,11 @@ the specification's part "int1 drawn"), X1 and X2 in the crossing and mismatch r
 in the whole-core runs and the CI's schedule, G1 in the logic testbench. D8 to D13 come from the
 review of the drawn INT1, the logic, the flow and the noise estimate; D10 and D13 are answered
 here, D11 with the model, D9 with the noise bench's branch charge, D12 in part (one
-networks file); D8 and the rest of D12 are not yet. X8 to X10 were found while answering D13, X11 in a clean-clone CI on another host. D14, M1 and
-M2 were found while building the model and its bench. Each row
-gives the failing case, its severity, what the design does about it, and the bench, test or run
-that answers it. A row whose answer is not built yet says so and stands on signoff/pending.
+networks file); D8 and the rest of D12 are not yet. X8 to X10 were found while answering D13.
+D14, M1 and M2 were found while building the model and its bench, X11 in a clean-clone CI on
+another host, and S1 by reading the datasheet against the benches. Each row gives the failing
+case, its severity, what the design does about it, and the bench, test or run that answers it.
+A row whose answer is not built yet says so and stands on signoff/pending.
 
 .. list-table::
    :header-rows: 1

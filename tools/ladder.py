@@ -112,9 +112,9 @@ def prototype(spec):
     input admittance (D - F) / (D + F) (its s^5 terms cancel: a shunt C1 first) then gives
     C1 by partial removal at the higher zero, the L2 C2 tank by its residue there, C3 and the
     L4 C4 tank in the same way at the lower zero, and C5 beside the 1 ohm load. No step
-    fits or iterates: a least-squares fit of the response had let C1 and C5 wander by 3e-6
-    from host to host, because at the passband's reflection zeros the response does not move
-    to first order with the elements (doc/notes/ladder-host-digits.md).
+    fits or iterates: at the passband's reflection zeros the response does not move with the
+    elements to first order, so a fit of it leaves them uncertain to about 1e-6, and where it
+    stops depends on the host (doc/notes/ladder-host-digits.md).
 
     With Rs = RL the ladder has a mirror twin (C1 and C5, L2 and L4 exchanged); taking the
     higher zero first puts it on L2, the committed design.
